@@ -1,0 +1,62 @@
+majorband-mixer conversion gain bench
+
+* RF at -30 dBm available into 100 Ohm, 132 MHz above each band's LO.
+* Each run settles one IF period and is transformed over the next three.
+.param flo_mhz=3432
+.param rf_emf=14.142m
+
+.include cells/mixer_top.spice
+
+* supply and bias
+vvdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* RF balun, 50 Ohm per side
+vrfp rfp_s 0 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 0)
+vrfn rfn_s 0 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 180)
+rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
+
+* LO, 0.4 V peak per side through 50 Ohm
+vlop lop_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 0)
+vlon lon_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 180)
+rlop lop_s lop 50
+rlon lon_s lon 50
+
+* calibration clock and a fixed mid code 100000
+vclk clk_s 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 4.9n 10n)
+rclk clk_s clk 50
+vcode5 code5_s 0 {vdd}
+vcode4 code4_s 0 0
+vcode3 code3_s 0 0
+vcode2 code2_s 0 0
+vcode1 code1_s 0 0
+vcode0 code0_s 0 0
+rcode5 code5_s code5 50
+rcode4 code4_s code4 50
+rcode3 code3_s code3 50
+rcode2 code2_s code2 50
+rcode1 code1_s code1 50
+rcode0 code0_s code0 50
+
+* next-stage load
+cloadp bbp 0 0.5p
+cloadn bbn 0 0.5p
+
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+
+.control
+save v(bbp) v(bbn) v(lop) v(lon) i(vvdd)
+foreach band 3432 3960 4488
+  alterparam flo_mhz=$band
+  reset
+  tran 5p 30.31n 0 5p
+  let vout = v(bbp)-v(bbn)
+  let vcm = (v(bbp)+v(bbn))/2
+  let vlo = v(lop)-v(lon)
+  let isup = -i(vvdd)
+  write gain_{$band}.raw vout vcm vlo isup
+  echo "band $band done"
+end
+.endc
+.end

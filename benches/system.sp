@@ -1,0 +1,72 @@
+majorband-mixer system bench with the trim logic
+
+* Reset is held across two clock edges, en rises 0.1 ns after the rising
+* edge at 21 ns, the offset is read from 115 ns with the RF port terminated,
+* and the RF tone starts at 123 ns, 132 MHz above the 3.960 GHz LO. The
+* post script holds the same times.
+.param rf_emf=14.142m
+
+.include cells/mixer_top.spice
+
+* supply and bias
+vvdd vdd 0 {vdd}
+iref vdd iref 50u
+
+* RF balun, 50 Ohm per side, silent until 123 ns
+vrfp rfp_s 0 sin(0 {rf_emf} 4.092g 123n 0 0)
+vrfn rfn_s 0 sin(0 {rf_emf} 4.092g 123n 0 180)
+rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
+
+* LO, 0.4 V peak per side through 50 Ohm
+vlop lop_s 0 sin(0 0.4 3.96g 0 0 0)
+vlon lon_s 0 sin(0 0.4 3.96g 0 0 180)
+rlop lop_s lop 50
+rlon lon_s lon 50
+
+* calibration clock, rising edges at 1 ns + 10 ns k
+vclk clk_s 0 pulse(0 {vdd} 0.95n 0.1n 0.1n 4.9n 10n)
+rclk clk_s clk 50
+
+* reset and enable
+vrst rst_s 0 pwl(0 0 15.45n 0 15.55n {vdd})
+rrst rst_s rst_n 50
+ven en_s 0 pwl(0 0 21.05n 0 21.15n {vdd})
+ren en_s en 50
+
+* trim logic through bridges
+* The d_cosim delay is the routed block's clock-to-output at the slow
+* Liberty corner (ss_n40C_1v60): 0.47 ns of clock tree, 1.35 ns for a
+* dfstp_1 and 0.23 ns of output buffer, 2.05 ns in all.
+.model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=2.05n)
+.model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
+atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic
+atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d] [code5 code4 code3 code2 code1 code0 done] trim_dac
+
+* next-stage load
+cloadp bbp 0 0.5p
+cloadn bbn 0 0.5p
+
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+
+.control
+save v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)
+tran 5p 153.4n 0 5p
+let vout = v(bbp)-v(bbn)
+let vcm = (v(bbp)+v(bbn))/2
+let en = v(en)
+let done = v(done)
+let clk = v(clk)
+let comp = v(comp)
+let c5 = v(xdut.xpath.c5)
+let c4 = v(xdut.xpath.c4)
+let c3 = v(xdut.xpath.c3)
+let c2 = v(xdut.xpath.c2)
+let c1 = v(xdut.xpath.c1)
+let c0 = v(xdut.xpath.c0)
+let isup = -i(vvdd)
+write system.raw vout vcm en done clk comp c5 c4 c3 c2 c1 c0 isup
+.endc
+.end

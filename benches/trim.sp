@@ -1,0 +1,91 @@
+* trim DAC end codes with the LO running
+
+.include cells/mixer_top.spice
+
+.param code_level=0
+
+* apply the supply and reference current
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+
+* terminate the RF port, 100 Ohm balun
+rrfp rfp 0 50
+rrfn rfn 0 50
+
+* drive the LO, 0.4 V peak per side through 50 Ohm
+vlop lop_s 0 sin(0 0.4 3.96g 0 0 0)
+vlon lon_s 0 sin(0 0.4 3.96g 0 0 180)
+rlop lop_s lop 50
+rlon lon_s lon 50
+
+* run the calibration clock through 50 Ohm
+vclk clk_s 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+rclk clk_s clk 50
+
+* drive every code bit at code_level
+vc5 c5_s 0 {code_level*vdd}
+vc4 c4_s 0 {code_level*vdd}
+vc3 c3_s 0 {code_level*vdd}
+vc2 c2_s 0 {code_level*vdd}
+vc1 c1_s 0 {code_level*vdd}
+vc0 c0_s 0 {code_level*vdd}
+rc5 c5_s code5 50
+rc4 c4_s code4 50
+rc3 c3_s code3 50
+rc2 c2_s code2 50
+rc1 c1_s code1 50
+rc0 c0_s code0 50
+
+* load the outputs
+cbp bbp 0 0.5p
+cbn bbn 0 0.5p
+
+.control
+set num_threads=1
+
+* average over 40 LO periods after settling
+let t_end = 50e-9
+let t_start = t_end - 40/3.96e9
+
+* run code 0
+echo "trim: code 0"
+tran 5p $&t_end 0 5p
+meas tran cm_p_low avg v(bbp) from=$&t_start to=$&t_end
+meas tran cm_n_low avg v(bbn) from=$&t_start to=$&t_end
+meas tran tail_low avg v(xdut.xpath.tp) from=$&t_start to=$&t_end
+let diff_low = cm_p_low - cm_n_low
+let vcm_low = (cm_p_low + cm_n_low)/2
+set diff_low = "$&diff_low"
+set vcm_low = "$&vcm_low"
+set tail_low = "$&tail_low"
+
+* run code 63
+echo "trim: code 63"
+alterparam code_level=1
+reset
+tran 5p $&t_end 0 5p
+meas tran cm_p_high avg v(bbp) from=$&t_start to=$&t_end
+meas tran cm_n_high avg v(bbn) from=$&t_start to=$&t_end
+let diff_high = cm_p_high - cm_n_high
+let vcm_high = (cm_p_high + cm_n_high)/2
+let diff_low = $diff_low
+
+* report the figures in mV
+let span = 1000*(diff_high - diff_low)/2
+let reserve_low = 1000*diff_high
+let reserve_high = -1000*diff_low
+let reserve = min(reserve_low, reserve_high)
+let diff_low_mv = 1000*diff_low
+let diff_high_mv = 1000*diff_high
+echo "diff_code0_mv = $&diff_low_mv"
+echo "diff_code63_mv = $&diff_high_mv"
+echo "vcm_out_code0 = $vcm_low"
+echo "vcm_out_code63 = $&vcm_high"
+echo "tail_code0 = $tail_low"
+echo "span_mv = $&span"
+echo "reserve_mv = $&reserve"
+.endc
+
+.end

@@ -1,0 +1,68 @@
+* majorband-mixer top level
+
+.subckt mixer_top rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd vss
+xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
++ vb_p2 vcm_ref vb_tail vdd vss mixer_path
+xcm bbp bbn vcm_ref vb_p2 vb_tail vdd vss cm_loop
+.ends
+
+* The stability bench breaks the common-mode loop between these two levels.
+.subckt mixer_path rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
++ vb_p2 vcm_ref vb_tail vdd vss
+
+* bias
+xbias iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vb_tail vdd vss bias_mirror
+
+* RF input and tail coils
+xmatch rfp rfn gp gn sp sn vg_rf vss rf_match
+xcoils dp dn tp tn tail_coils
+
+* LO coupling
+xlo lop lon lop_g lon_g vlo_cm vss lo_coupling
+
+* mixer core
+xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
++ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd vss mixer_core
+
+* offset comparator
+xlp bbp bbn fp fn vss offset_lowpass
+xpre fp fn pp pn vb_tail vdd vss preamp
+xlatch pp pn clk_b comp_q vdd vss strongarm_latch
+
+* code buffers, true and complement
+xbuf5 code5 vss vss vdd vdd c5 sky130_fd_sc_hd__buf_1
+xbuf4 code4 vss vss vdd vdd c4 sky130_fd_sc_hd__buf_1
+xbuf3 code3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_1
+xbuf2 code2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_1
+xbuf1 code1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_1
+xbuf0 code0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_1
+xinv5 code5 vss vss vdd vdd cb5 sky130_fd_sc_hd__inv_1
+xinv4 code4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
+xinv3 code3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_1
+xinv2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_1
+xinv1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_1
+xinv0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
+
+* strobe on the falling clock edge
+xclkinv clk vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
+
+* comparator output driver
+xcompbuf comp_q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
+
+* wire estimates between blocks
+cw_bbp bbp vss 15f
+cw_bbn bbn vss 15f
+cw_gp gp vss 10f
+cw_gn gn vss 10f
+cw_lop lop_g vss 8f
+cw_lon lon_g vss 8f
+cw_fp fp vss 5f
+cw_fn fn vss 5f
+cw_pp pp vss 5f
+cw_pn pn vss 5f
+cw_clkb clk_b vss 10f
+cw_dp dp vss 5f
+cw_dn dn vss 5f
+cw_tp tp vss 5f
+cw_tn tn vss 5f
+.ends

@@ -1,0 +1,1 @@
+"""Measurement code of majorband-mixer: raw files, tones, gain, IIP3 and S11."""

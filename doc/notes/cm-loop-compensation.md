@@ -1,0 +1,3 @@
+# cm_loop compensation after the slew fix
+
+Doubling the cm_loop tail current and cutting the vb_p2 capacitor to 0.29 pF gave enough slew, but the phase margin at tt fell to 44 degrees at a 97 MHz crossover. The capacitor is now 0.58 pF (17 um by 17 um MIM). That gives 57 degrees at tt, which is below the 60 degree budget but above the 45 degree limit.
