@@ -16,8 +16,8 @@ class Plot:
         self.data = data
 
     def _index(self, key):
-        # ngspice writes a vector made by let as v(name)
-        wanted = {key.lower(), f"v({key.lower()})"}
+        # ngspice writes a vector made by let as v(name), or i(name) for a current
+        wanted = {key.lower(), f"v({key.lower()})", f"i({key.lower()})"}
         for index, name in enumerate(self.names):
             if name.lower() in wanted:
                 return index
