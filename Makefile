@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic system check test signoff clean
+.PHONY: all deps logic system check test plots clean
 
 all: logic
 
@@ -28,6 +28,11 @@ test: deps
 # tests, then sign-off of every configuration
 check: test logic
 	scripts/signoff_all.sh
+
+# datasheet plots from a sign-off run
+PLOT_RUN ?= build/signoff/majorband/spec
+plots: deps
+	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 clean:
 	rm -rf build

@@ -12,8 +12,8 @@ vvdd vdd 0 {vdd}
 iref vdd iref 50u
 
 * RF balun, 50 Ohm per side
-vrfp rfp_s 0 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 0)
-vrfn rfn_s 0 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 180)
+vrfp rfp_s 0 dc 0 ac 0.5 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 0)
+vrfn rfn_s 0 dc 0 ac 0.5 180 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 180)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
@@ -46,6 +46,25 @@ cloadn bbn 0 0.5p
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
 .control
+* quad current per side at the operating point
+op
+let quad_ma = 1000*abs(l.xdut.xpath.xcoils.lp#branch)
+set quad_ma = "$&quad_ma"
+echo "quad_ma = $quad_ma"
+
+* RF current into the quad tail at the band centres
+* The ac EMF is 1 V differential, so 0.25 V is available per side.
+ac lin 3 3.432g 4.488g
+let gm_avail_ms = 1000*mag(l.xdut.xpath.xcoils.lp#branch)/0.25
+let gm_avail_3432_ms = gm_avail_ms[0]
+let gm_avail_3960_ms = gm_avail_ms[1]
+let gm_avail_4488_ms = gm_avail_ms[2]
+print gm_avail_3432_ms gm_avail_3960_ms gm_avail_4488_ms
+
+* RF current at -15 dBm (39.8 mV available per side) against the quad current
+let rf_quad_ratio = vecmax(gm_avail_ms)*39.8e-3/$quad_ma
+print rf_quad_ratio
+
 save v(bbp) v(bbn) v(lop) v(lon) i(vvdd)
 foreach band 3432 3960 4488
   alterparam flo_mhz=$band

@@ -66,6 +66,8 @@ echo "noise: estimate from .noise with the quad held static, no periodic noise a
 
 * run the output side with the quad balanced
 op
+let vcm_out_v = (v(bbp) + v(bbn))/2
+print vcm_out_v
 noise v(bbp,bbn) vrf lin 1 132meg 132meg
 let out_if = onoise_spectrum^2
 set out_if = "$&out_if"

@@ -47,8 +47,9 @@ cbn bbn 0 0.5p
 set num_threads=1
 op
 let i_supply_ma = -1000*i(vdd)
-echo "s11: supply current at the operating point"
-print i_supply_ma
+let vcm_out_v = (v(bbp) + v(bbn))/2
+echo "s11: supply current and output common mode at the operating point"
+print i_supply_ma vcm_out_v
 
 * sweep the port and save the port voltage
 * With a 1 V EMF and 50 Ohm per side, S11 = 2*vport - 1.

@@ -35,9 +35,10 @@ ven en_s 0 pwl(0 0 21.05n 0 21.15n {vdd})
 ren en_s en 50
 
 * trim logic through bridges
-* The d_cosim delay is the routed block's clock-to-output at the slow
-* Liberty corner (ss_n40C_1v60): 0.47 ns of clock tree, 1.35 ns for a
-* dfstp_1 and 0.23 ns of output buffer, 2.05 ns in all.
+* The d_cosim delay bounds the routed block's clock-to-output at the slow
+* Liberty corner (ss_n40C_1v60). The routed block needs 1.26 ns (clock root
+* buffer, dfrtp_1 and inverter on code[5]). The 2.05 ns of the first routed
+* block is kept, because it leaves the DAC less time to settle.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=2.05n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)

@@ -15,6 +15,7 @@ XB2 dn vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=6.525 p
 
 * switching quad, drains on the inner strips
 * 16 um each, sized against the 60 fF quad-side tail budget
+* quad-side tail per side at tt: 2 x (8.7 fF Cgs + 1.7 fF source junction) + 10 fF wire = 31 fF
 XQ1 bbp lop_g tp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XQ2 bbn lon_g tp vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XQ3 bbn lop_g tn vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -47,9 +47,9 @@ xr5n gn vg_rf vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 * The differential signal cancels at vg_rf, so the cap only has to hold common mode.
 xcdec vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* degeneration, 2 nH per side, for about 7.5 mS from the available amplitude
-lsp sp lsp_r 2n
-rsp lsp_r vss 4.98
-lsn sn lsn_r 2n
-rsn lsn_r vss 4.98
+* degeneration, 1.3 nH per side, for about 9 mS from the available amplitude
+lsp sp lsp_r 1.3n
+rsp lsp_r vss 3.23
+lsn sn lsn_r 1.3n
+rsn lsn_r vss 3.23
 .ends

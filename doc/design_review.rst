@@ -37,23 +37,26 @@ First review
        current exceeds the quad current and IIP3 fails.
      - Serious
      - Transconductance from the available amplitude budgeted at 6.5 to
-       10 mS per side. The input is shunt-terminated by a 50 Ohm res_high_po
+       10 mS per side. The input ladder is shunt-terminated by a res_high_po
        at the gate, and Ls degenerates the driver.
-     - gain bench (band gains, output common mode); the model's IIP3 row is
+     - gain bench (``gm_avail_*_ms``, ``quad_ma``, ``rf_quad_ratio`` at
+       -15 dBm, band gains, output common mode); the model's IIP3 row is
        not built yet
    * - R4
      - The driver's own omega_T/omega slope nearly uses up the 3 dB gain
        spread.
      - Serious
      - A tail coil per side tilts the RF response up toward 4.488 GHz.
-     - gain bench (``gain_spread_db``)
+     - gain bench (``.ac`` of the RF path at the three band centres,
+       ``gain_spread_db``)
    * - R5
      - The driver and bleed-1 drain capacitance on the quad tail put its pole
        at 6.4 GHz.
      - Serious
      - The tail coils move that capacitance to the far side. The quad-side
        tail is budgeted at 60 fF per side from drawn sizes.
-     - gain bench at 4.488 GHz, tail capacitance itemised in mixer_core
+     - gain bench at 4.488 GHz, quad-side tail capacitance itemised beside
+       the quad in mixer_core (31 fF per side at tt)
    * - R6
      - ngspice's default bridge delays leave 2.4 ns of settling before the
        strobe.

@@ -14,6 +14,15 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Map the set flops as reset flops with inverters, because the set flops need
+# about 1.3 ns from clock to Q at the slow corner and code[5] resets to 1.
+# dfbbn is listed too, or yosys uses it behind a clock inverter instead.
+export DONT_USE_CELLS = sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbbp_* sky130_fd_sc_hd__dfbbn_*
+
+# Buffer the inputs only. An output buffer takes 0.2 ns of the 0.8 ns that
+# code and done have at the slow corner, and the flops drive the port load.
+export BUFFER_PORTS_ARGS = -inputs
+
 # floorplan
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4

@@ -15,7 +15,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port drive and load
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n en comp}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en comp}]
 set_load 0.005 [get_ports {code[*] done}]
 
 # The comparator strobes on the falling edge, so comp settles between
