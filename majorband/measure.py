@@ -102,6 +102,11 @@ def iip3_dbm(time, values, f_tone1, f_tone2, start, stop, power_dbm):
     return power_dbm + (fund_db - im3_db) / 2
 
 
+def reflection(vport, emf=1.0):
+    """S11 from the port voltage of a source of known EMF and matching resistance."""
+    return 2 * np.asarray(vport, dtype=complex) / emf - 1
+
+
 def s11_db(frequency, vport, emf=1.0, band=(3.168e9, 4.752e9)):
     """Worst S11 over a band, from the port voltage of a source of known EMF and matching resistance."""
     frequency = np.real(np.asarray(frequency))
@@ -111,5 +116,4 @@ def s11_db(frequency, vport, emf=1.0, band=(3.168e9, 4.752e9)):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     if frequency.min() > band[0] or frequency.max() < band[1] or inside.sum() < 3:
         raise MeasureError(f"the sweep {frequency.min():.4g} .. {frequency.max():.4g} Hz does not cover the band")
-    s11 = 2 * vport[inside] / emf - 1
-    return 20 * np.log10(np.max(np.abs(s11)))
+    return 20 * np.log10(np.max(np.abs(reflection(vport[inside], emf))))

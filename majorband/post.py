@@ -43,6 +43,12 @@ def gain_window(t_start):
     return t_start + IF_PERIOD, t_start + 4 * IF_PERIOD
 
 
+def tone_gain_db(time, vout, t_start):
+    """Conversion gain of the IF tone in the window that follows t_start."""
+    start, stop = gain_window(t_start)
+    return measure.gain_db(abs(measure.tone(time, vout, IF_HZ, start, stop)), RF_POWER_DBM)
+
+
 def crossing(time, values, level, rising=True, after=0.0):
     """Time of the first crossing of a level after a given time, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -67,8 +73,7 @@ def post_gain():
         plot = raw.last(os.path.join(folder(), f"gain_{band}.raw"))
         time = plot["time"].real
         start, stop = gain_window(0.0)
-        amplitude = abs(measure.tone(time, plot["vout"].real, IF_HZ, start, stop))
-        gains.append(measure.gain_db(amplitude, RF_POWER_DBM))
+        gains.append(tone_gain_db(time, plot["vout"].real, 0.0))
         say(f"gain_{band}_db", gains[-1])
         say(f"vcm_{band}_v", measure.mean(time, plot["vcm"].real, start, stop))
         if band == 3960:
@@ -141,9 +146,7 @@ def post_system():
     say("vcm_v", measure.mean(time, plot["vcm"].real, start, stop))
 
     # gain with the RF tone on
-    start, stop = gain_window(SYSTEM_RF_START)
-    amplitude = abs(measure.tone(time, plot["vout"].real, IF_HZ, start, stop))
-    say("gain_db", measure.gain_db(amplitude, RF_POWER_DBM))
+    say("gain_db", tone_gain_db(time, plot["vout"].real, SYSTEM_RF_START))
 
 
 def main(argv):

@@ -17,9 +17,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from majorband import measure, raw  # noqa: E402
+from majorband import measure, post, raw  # noqa: E402
 
-RUN = Path("build/signoff/majorband/spec")
+DEFAULT_RUN = Path("build/signoff/majorband/spec")
 OUT = Path("doc/img")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -34,11 +34,11 @@ def finish(figure, axis, name, title, xlabel, ylabel):
     print(f"wrote {OUT / name}", flush=True)
 
 
-def calibration():
-    plot = raw.last(RUN / "system" / "tt" / "system.raw")
+def calibration(run):
+    plot = raw.last(run / "system" / "tt" / "system.raw")
     time = plot["time"].real * 1e9
     code = np.zeros_like(time)
-    for weight, bit in zip((32, 16, 8, 4, 2, 1), ("c5", "c4", "c3", "c2", "c1", "c0")):
+    for weight, bit in zip((32, 16, 8, 4, 2, 1), post.SYSTEM_CODE_BITS):
         code += weight * (plot[bit].real > 0.9)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     top.plot(time, 1e3 * plot["vout"].real, linewidth=0.6)
@@ -54,42 +54,36 @@ def calibration():
     print("wrote doc/img/calibration_tt.png", flush=True)
 
 
-def s11():
+def s11(run):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     for corner in CORNERS:
-        plot = raw.last(RUN / "s11" / corner / "s11.raw")
+        plot = raw.last(run / "s11" / corner / "s11.raw")
         frequency = np.real(plot["frequency"])
-        reflection = 2 * plot["vport"] - 1
-        axis.plot(frequency / 1e9, 20 * np.log10(np.abs(reflection)), label=corner)
+        axis.plot(frequency / 1e9, 20 * np.log10(np.abs(measure.reflection(plot["vport"]))), label=corner)
     axis.axvspan(3.168, 4.752, alpha=0.1)
     axis.axhline(-6, color="k", linewidth=0.6)
     finish(figure, axis, "s11.png", "RF port match (s11 bench, schematic)", "frequency (GHz)", "S11 (dB)")
 
 
-def gain():
+def gain(run):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    bands = (3432, 3960, 4488)
     for corner in CORNERS:
         values = []
-        for band in bands:
-            plot = raw.last(RUN / "gain" / corner / f"gain_{band}.raw")
-            time = plot["time"].real
-            amplitude = abs(measure.tone(time, plot["vout"].real, 132e6, 1 / 132e6, 4 / 132e6))
-            values.append(measure.gain_db(amplitude))
-        axis.plot(np.array(bands) / 1e3, values, marker="o", label=corner)
+        for band in post.BANDS_MHZ:
+            plot = raw.last(run / "gain" / corner / f"gain_{band}.raw")
+            values.append(post.tone_gain_db(plot["time"].real, plot["vout"].real, 0.0))
+        axis.plot(np.array(post.BANDS_MHZ) / 1e3, values, marker="o", label=corner)
     axis.axhline(5, color="k", linewidth=0.6)
     finish(figure, axis, "gain.png", "Conversion gain at -30 dBm (gain bench, schematic)",
            "LO frequency (GHz), RF 132 MHz above", "conversion gain (dB)")
 
 
 def main():
-    global RUN
-    if len(sys.argv) > 1:
-        RUN = Path(sys.argv[1])
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else DEFAULT_RUN
     OUT.mkdir(parents=True, exist_ok=True)
-    calibration()
-    s11()
-    gain()
+    calibration(run)
+    s11(run)
+    gain(run)
     return 0
 
 
