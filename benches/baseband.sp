@@ -1,12 +1,13 @@
 * baseband output pole
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 .param state=0
 
 * apply the supply and reference current
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
@@ -65,6 +66,12 @@ foreach s 1 0
   let vqg = v(xdut.xpath.lop_g) - v(xdut.xpath.lon_g)
   echo "vcm_out_state$s = $&vcm"
   echo "quad_gate_diff_state$s = $&vqg"
+  if $s = 1
+  let v_iref = v(iref)
+  let iref_headroom_v = v(vdd) - v(iref)
+  echo "v_iref = $&v_iref"
+  echo "iref_headroom_v = $&iref_headroom_v"
+  end
   ac dec 50 1meg 10g
   let zd = mag(v(bbp) - v(bbn))
   let z3 = zd[0]/sqrt(2)

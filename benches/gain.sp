@@ -6,10 +6,11 @@ majorband-mixer conversion gain bench
 .param rf_emf=14.142m
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 * RF balun, 50 Ohm per side
 vrfp rfp_s 0 dc 0 ac 0.5 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 0)
@@ -51,6 +52,10 @@ op
 let quad_ma = 1000*abs(l.xdut.xpath.xcoils.lp#branch)
 set quad_ma = "$&quad_ma"
 echo "quad_ma = $quad_ma"
+let v_iref = v(iref)
+let iref_headroom_v = v(vdd) - v(iref)
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 
 * RF current into the quad tail at the band centres
 * The ac EMF is 1 V differential, so 0.25 V is available per side.

@@ -1,11 +1,12 @@
 * DSB noise figure estimate
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 .param state=0
 
 * supply and reference current
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
@@ -68,6 +69,10 @@ echo "noise: estimate from .noise with the quad held static, no periodic noise a
 op
 let vcm_out_v = (v(bbp) + v(bbn))/2
 print vcm_out_v
+let v_iref = v(iref)
+let iref_headroom_v = v(vdd) - v(iref)
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 noise v(bbp,bbn) vrf lin 1 132meg 132meg
 let out_if = onoise_spectrum^2
 set out_if = "$&out_if"

@@ -1,10 +1,11 @@
 * RF port return loss
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 * supply and reference current
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
@@ -50,6 +51,10 @@ let i_supply_ma = -1000*i(vdd)
 let vcm_out_v = (v(bbp) + v(bbn))/2
 echo "s11: supply current and output common mode at the operating point"
 print i_supply_ma vcm_out_v
+let v_iref = v(iref)
+let iref_headroom_v = v(vdd) - v(iref)
+echo "v_iref = $&v_iref"
+echo "iref_headroom_v = $&iref_headroom_v"
 
 * sweep the port and save the port voltage
 * With a 1 V EMF and 50 Ohm per side, S11 = 2*vport - 1.

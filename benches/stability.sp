@@ -8,10 +8,11 @@
 .param ref_step=0
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 * apply the supply and reference current
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
 + vb_p2_core vcm_ref vb_tail vdd 0 mixer_path
@@ -74,11 +75,16 @@ set tstep = "$&tstep"
 echo "stability: transient with the LO running"
 alterparam ref_step=0.02
 reset
-save bbp bbn xpath.tp @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id]
+save bbp bbn iref vdd xpath.tp @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id]
 tran $tstep 70n 0 $tstep
 let t_a = 45e-9 - 40*period
 meas tran tail_lo avg v(xpath.tp) from=$&t_a to=45n
 meas tran bleed_lo avg @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] from=$&t_a to=45n
+meas tran iref_avg avg v(iref) from=$&t_a to=45n
+meas tran vdd_avg avg v(vdd) from=$&t_a to=45n
+let iref_headroom_v = vdd_avg - iref_avg
+echo "v_iref = $&iref_avg"
+echo "iref_headroom_v = $&iref_headroom_v"
 set tail_lo = "$&tail_lo"
 set bleed_lo = "$&bleed_lo"
 

@@ -7,10 +7,11 @@ majorband-mixer system bench with the trim logic
 .param rf_emf=14.142m
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 * RF balun, 50 Ohm per side, silent until 123 ns
 vrfp rfp_s 0 sin(0 {rf_emf} 4.092g 123n 0 0)
@@ -53,8 +54,13 @@ cloadn bbn 0 0.5p
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
 .control
-save v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)
+save v(iref) v(vdd) v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)
 tran 5p 153.4n 0 5p
+meas tran iref_avg avg v(iref) from=100n to=115n
+meas tran vdd_avg avg v(vdd) from=100n to=115n
+let iref_headroom_v = vdd_avg - iref_avg
+echo "v_iref = $&iref_avg"
+echo "iref_headroom_v = $&iref_headroom_v"
 let vout = v(bbp)-v(bbn)
 let vcm = (v(bbp)+v(bbn))/2
 let en = v(en)

@@ -1,12 +1,13 @@
 * trim DAC end codes with the LO running
 
 .include cells/mixer_top.spice
+.include benches/bench_iref.spice
 
 .param code_level=0
 
 * apply the supply and reference current
 vdd vdd 0 {vdd}
-iref vdd iref 50u
+xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
 
@@ -55,6 +56,11 @@ tran 5p $&t_end 0 5p
 meas tran cm_p_low avg v(bbp) from=$&t_start to=$&t_end
 meas tran cm_n_low avg v(bbn) from=$&t_start to=$&t_end
 meas tran tail_low avg v(xdut.xpath.tp) from=$&t_start to=$&t_end
+meas tran iref_avg avg v(iref) from=$&t_start to=$&t_end
+meas tran vdd_avg avg v(vdd) from=$&t_start to=$&t_end
+let iref_headroom_v = vdd_avg - iref_avg
+echo "v_iref = $&iref_avg"
+echo "iref_headroom_v = $&iref_headroom_v"
 let diff_low = cm_p_low - cm_n_low
 let vcm_low = (cm_p_low + cm_n_low)/2
 set diff_low = "$&diff_low"
