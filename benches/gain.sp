@@ -1,9 +1,12 @@
 majorband-mixer conversion gain bench
 
 * RF at -30 dBm available into 100 Ohm, 132 MHz above each band's LO.
-* Each run settles one IF period and is transformed over the next three.
+* The LO runs four IF periods (30.3 ns) before the RF tone starts, so that the
+* common-mode loop has left the state it holds without LO. Each run then settles
+* one IF period and is transformed over the next three.
 .param flo_mhz=3432
 .param rf_emf=14.142m
+.param rf_start=30.303n
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
@@ -13,8 +16,8 @@ vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
 * RF balun, 50 Ohm per side
-vrfp rfp_s 0 dc 0 ac 0.5 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 0)
-vrfn rfn_s 0 dc 0 ac 0.5 180 sin(0 {rf_emf} {(flo_mhz+132)*1e6} 0 0 180)
+vrfp rfp_s 0 dc 0 ac 0.5 sin(0 {rf_emf} {(flo_mhz+132)*1e6} {rf_start} 0 0)
+vrfn rfn_s 0 dc 0 ac 0.5 180 sin(0 {rf_emf} {(flo_mhz+132)*1e6} {rf_start} 0 180)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
@@ -74,7 +77,7 @@ save v(bbp) v(bbn) v(lop) v(lon) i(vvdd)
 foreach band 3432 3960 4488
   alterparam flo_mhz=$band
   reset
-  tran 5p 30.31n 0 5p
+  tran 5p 60.62n 0 5p
   let vout = v(bbp)-v(bbn)
   let vcm = (v(bbp)+v(bbn))/2
   let vlo = v(lop)-v(lon)

@@ -15,8 +15,8 @@ vdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
 xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
-+ vb_p2_core vcm_ref vb_tail vdd 0 mixer_path
-xcm bbp bbn vcm_loop vb_p2_amp vb_tail vdd 0 cm_loop
++ vb_p2_core vcm_ref vdd 0 mixer_path
+xcm bbp bbn vcm_loop vb_p2_amp iref vdd 0 cm_loop
 
 * break the loop with Tian's voltage and current probes
 vprobe vb_p2_amp vb_p2_core dc 0 ac {inject}
@@ -76,6 +76,16 @@ echo "stability: transient with the LO running"
 alterparam ref_step=0.02
 reset
 save bbp bbn iref vdd xpath.tp @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id]
+save @m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcm.xi1.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xi1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcm.xi2.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xi2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcm.xt.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xcm.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xcm.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xcm.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xcm.xm2.msky130_fd_pr__pfet_01v8[vdsat]
 tran $tstep 70n 0 $tstep
 let t_a = 45e-9 - 40*period
 meas tran tail_lo avg v(xpath.tp) from=$&t_a to=45n
@@ -85,6 +95,26 @@ meas tran vdd_avg avg v(vdd) from=$&t_a to=45n
 let iref_headroom_v = vdd_avg - iref_avg
 echo "v_iref = $&iref_avg"
 echo "iref_headroom_v = $&iref_headroom_v"
+* report saturation margins, mean |Vds| less |Vdsat| over the window
+* The quad (third) is left out of the minimum: over the LO period each switch spends
+* part of the time off and part in triode near the LO peak.
+set sat_names = ( sat_driver_mv sat_bleed1_mv sat_quad_mv sat_bleed2_mv sat_dac_unit_mv sat_cm_pair_sense_mv
++ sat_cm_pair_out_mv sat_cm_tail_mv sat_cm_mirror_diode_mv sat_cm_mirror_out_mv )
+set sat_paths = ( m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8 m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8 m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8 m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8 m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8 m.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xcm.xt.msky130_fd_pr__nfet_01v8 m.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xcm.xm2.msky130_fd_pr__pfet_01v8 )
+let k = 0
+let sat_min_mv = 1e3
+foreach name $sat_names
+  let k = k + 1
+  set path = $sat_paths[$&k]
+  let sat_gap = abs(@{$path}[vds]) - abs(@{$path}[vdsat])
+  meas tran sat_mean avg sat_gap from=$&t_a to=45n
+  let margin = 1000*sat_mean
+  echo "$name = $&margin"
+  if k <> 3
+    let sat_min_mv = min(sat_min_mv, margin)
+  end
+end
+echo "sat_min_mv = $&sat_min_mv"
 set tail_lo = "$&tail_lo"
 set bleed_lo = "$&bleed_lo"
 

@@ -52,6 +52,17 @@ let t_start = t_end - 40/3.96e9
 
 * run code 0
 echo "trim: code 0"
+save all @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpath.xcore.xb4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8[vdsat]
 tran 5p $&t_end 0 5p
 meas tran cm_p_low avg v(bbp) from=$&t_start to=$&t_end
 meas tran cm_n_low avg v(bbn) from=$&t_start to=$&t_end
@@ -61,6 +72,31 @@ meas tran vdd_avg avg v(vdd) from=$&t_start to=$&t_end
 let iref_headroom_v = vdd_avg - iref_avg
 echo "v_iref = $&iref_avg"
 echo "iref_headroom_v = $&iref_headroom_v"
+meas tran bleed2_p avg @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
+meas tran bleed2_n avg @m.xdut.xpath.xcore.xb4.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
+let bleed2_ma = 500*(abs(bleed2_p) + abs(bleed2_n))
+echo "bleed2_ma = $&bleed2_ma"
+
+* report saturation margins, mean |Vds| less |Vdsat| over the window
+* The quad (third) is left out of the minimum: over the LO period each switch spends
+* part of the time off and part in triode near the LO peak.
+set sat_names = ( sat_driver_mv sat_bleed1_mv sat_quad_mv sat_bleed2_mv sat_dac_unit_mv sat_cm_pair_sense_mv
++ sat_cm_pair_out_mv sat_cm_tail_mv sat_cm_mirror_diode_mv sat_cm_mirror_out_mv )
+set sat_paths = ( m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8 m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8 m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8 m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8 m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8 )
+let k = 0
+let sat_min_mv = 1e3
+foreach name $sat_names
+  let k = k + 1
+  set path = $sat_paths[$&k]
+  let sat_gap = abs(@{$path}[vds]) - abs(@{$path}[vdsat])
+  meas tran sat_mean avg sat_gap from=$&t_start to=$&t_end
+  let margin = 1000*sat_mean
+  echo "$name = $&margin"
+  if k <> 3
+    let sat_min_mv = min(sat_min_mv, margin)
+  end
+end
+echo "sat_min_mv = $&sat_min_mv"
 let diff_low = cm_p_low - cm_n_low
 let vcm_low = (cm_p_low + cm_n_low)/2
 set diff_low = "$&diff_low"

@@ -1,43 +1,59 @@
 * bias mirror
 
-.subckt bias_mirror iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vb_tail vdd vss
+.subckt bias_mirror iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vdd vss
 
-* reference, stacked diodes for the cascode gate
-* 5 uA per um of width at L = 1 on vb_tail, the wide cascode keeps iref below 1.5 V
-XN0 vb_tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN0C iref iref vb_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* reference diode with its cascode, 5 uA per um at L = 1
+* iref sees one gate-source voltage, near 0.8 V
+XN0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XN0C iref vb_casc n0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+
+* cascode gate, 10 uA through a long diode
+XNB1 nb1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB2 vb_casc nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB2 vb_casc vb_casc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * common-mode reference, vdd - 0.40 V
 * twelve load-sized resistors carry 48 uA, 9 uA of it into the cm_loop divider
-XN1 n1 vb_tail vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=1 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XN1C vcm_ref iref n1 vss sky130_fd_pr__nfet_01v8 w=7.8 l=1 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.8
+XN1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=1 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XN1C vcm_ref vb_casc n1 vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.5 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
+XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.6
 
-* bleed-1 replica, near half a finger at 50 uA
-* The ratios leave bleed 2 near 0.1 mA without LO and 0.3 mA with it. The LO lifts the
-* quad tail near 0.11 V, which adds about 0.2 mA of quad current per side.
-XN2 vb_p1 vb_tail vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bleed-1 gate, 50 uA into a 1.3 um slice of bleed 1
+XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XP2 vb_p1 vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* driver replica, 110 uA from a copy of the bleed-1 replica
-* the replica runs at Vds = Vgs near 0.9 V, so it is 1.875 um wide for 110 uA, not 2.75
-XP3 vg_rf vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XN3 vg_rf vg_rf vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=0.15 nf=1 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
+* quad current reference, 210 uA
+XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=8 ad=6.09 as=7.612 pd=45.32 ps=56.65
+XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=8 ad=6.09 as=7.612 pd=45.32 ps=56.65
+XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 
-* DAC unit replica, 16 fingers at 32 uA
+* half-circuit replica at a quarter of the core, sets the driver gate
+* The replica driver takes the replica bleed-1 current plus the quad reference, so the
+* core's quad current is four times the reference whatever bleed 1 does. Its drain sits
+* below a replica quad slice, at the core's tail voltage. A smaller replica let the
+* mismatch of its short devices move the quad current by 0.12 mA sigma.
+XRB dr vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=12.32 ps=12.32
+XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=18.48 ps=18.48
+
+* DAC unit reference, 16 fingers at 32 uA
 * the LSB is near 1.8 uA, not 1.45, because quad and bleed-2 output resistance bring the load to near 540 Ohm
-XN4 vb_dac vb_tail vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=41.28 ps=46.44
 
 * quad gate common mode, 0.74 of vdd
@@ -49,5 +65,6 @@ XCG vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCL vlo_cm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCP1 vb_p1 vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCD vb_dac vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCT vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCT iref vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCC vb_casc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends

@@ -2,18 +2,19 @@
 
 .subckt cm_loop bbp bbn vcm_ref vb_p2 vb_tail vdd vss
 
-* sense divider, 0.8 of the output common mode
-* the division keeps the input pair's tail in saturation, so that the output can reach the 0.4 to 0.9 V the bleed-2 gates need
+* sense divider, 0.85 of the output common mode
+* The division puts the pair's tail between the tail device's saturation voltage and
+* the 0.45 to 0.95 V that the bleed-2 gates need.
 XRS1 bbp cms vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRS2 bbn cms vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRS3 cms cmd vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRS4 cmd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRS3 cms cmd vss sky130_fd_pr__res_high_po w=0.35 l=85
+XRS4 cmd vss vss sky130_fd_pr__res_high_po w=0.35 l=85
 
 * matched reference divider
 XRR1 vcm_ref refs vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRR2 vcm_ref refs vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRR3 refs refd vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRR3 refs refd vss sky130_fd_pr__res_high_po w=0.35 l=85
+XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=85
 
 * input pair, sense on the mirror diode side
 * wide for weak inversion, so that the tail stays in saturation at ss and -40 C
@@ -21,15 +22,15 @@ XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XI1 mir cms tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
 XI2 vb_p2 refs tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=18.58 ps=37.16
 
-* tail, 40 uA from vb_tail
+* tail, 40 uA mirrored from the reference diode
 * Without LO, bleed 2 can be cut off (ss_cold), so the loop may start saturated. 40 uA
 * slews vb_p2 into range within the 35 ns that the benches leave after the LO starts.
 XT tail vb_tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* mirror load
-XM1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 vb_p2 mir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, near 0.2 V of overdrive at ss and -40 C
+XM1 mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XM2 vb_p2 mir vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * dominant pole, to vdd like the bleed-2 sources
-XCC vb_p2 vdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCC vb_p2 vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 .ends

@@ -10,8 +10,8 @@ XD2 dn gn sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.
 
 * bleed 1, two thirds of the driver current
 * short L keeps the drain capacitance low, its poor output resistance sits behind the tail coil
-XB1 dp vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
-XB2 dn vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=16 ad=5.8 as=6.525 pd=44.64 ps=50.22
+XB1 dp vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
+XB2 dn vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 
 * switching quad, drains on the inner strips
 * 16 um each, sized against the 60 fF quad-side tail budget
@@ -31,9 +31,9 @@ XB4 bbn vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd
 xdacp bbp vb_dac cb5 cb4 cb3 cb2 cb1 cb0 vdd trim_dac
 xdacn bbn vb_dac c5 c4 c3 c2 c1 c0 vdd trim_dac
 
-* loads, 690 Ohm
-XRL1 vdd bbp vss sky130_fd_pr__res_high_po w=2.85 l=4.8
-XRL2 vdd bbn vss sky130_fd_pr__res_high_po w=2.85 l=4.8
+* loads, 667 Ohm
+XRL1 vdd bbp vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRL2 vdd bbn vss sky130_fd_pr__res_high_po w=2.85 l=4.6
 
 * wire estimates inside the core
 cwc_dp dp vss 10f

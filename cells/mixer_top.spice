@@ -2,16 +2,16 @@
 
 .subckt mixer_top rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd vss
 xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
-+ vb_p2 vcm_ref vb_tail vdd vss mixer_path
-xcm bbp bbn vcm_ref vb_p2 vb_tail vdd vss cm_loop
++ vb_p2 vcm_ref vdd vss mixer_path
+xcm bbp bbn vcm_ref vb_p2 iref vdd vss cm_loop
 .ends
 
 * The stability bench breaks the common-mode loop between these two levels.
 .subckt mixer_path rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
-+ vb_p2 vcm_ref vb_tail vdd vss
++ vb_p2 vcm_ref vdd vss
 
 * bias
-xbias iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vb_tail vdd vss bias_mirror
+xbias iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vdd vss bias_mirror
 
 * RF input and tail coils
 xmatch rfp rfn gp gn sp sn vg_rf vss rf_match
@@ -26,7 +26,7 @@ xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
 
 * offset comparator
 xlp bbp bbn fp fn vss offset_lowpass
-xpre fp fn pp pn vb_tail vdd vss preamp
+xpre fp fn pp pn iref vdd vss preamp
 xlatch pp pn clk_b comp_q vdd vss strongarm_latch
 
 * code buffers, true and complement

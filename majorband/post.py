@@ -22,6 +22,9 @@ SYSTEM_OFFSET_WINDOW = (115e-9, 115e-9 + IF_PERIOD)
 SYSTEM_RF_START = 123e-9
 SYSTEM_CODE_BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
 
+# gain bench timing, as placed in benches/gain.sp
+GAIN_RF_START = 4 * IF_PERIOD
+
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -72,8 +75,8 @@ def post_gain():
     for band in BANDS_MHZ:
         plot = raw.last(os.path.join(folder(), f"gain_{band}.raw"))
         time = plot["time"].real
-        start, stop = gain_window(0.0)
-        gains.append(tone_gain_db(time, plot["vout"].real, 0.0))
+        start, stop = gain_window(GAIN_RF_START)
+        gains.append(tone_gain_db(time, plot["vout"].real, GAIN_RF_START))
         say(f"gain_{band}_db", gains[-1])
         say(f"vcm_{band}_v", measure.mean(time, plot["vcm"].real, start, stop))
         if band == 3960:

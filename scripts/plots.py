@@ -71,7 +71,7 @@ def gain(run):
         values = []
         for band in post.BANDS_MHZ:
             plot = raw.last(run / "gain" / corner / f"gain_{band}.raw")
-            values.append(post.tone_gain_db(plot["time"].real, plot["vout"].real, 0.0))
+            values.append(post.tone_gain_db(plot["time"].real, plot["vout"].real, post.GAIN_RF_START))
         axis.plot(np.array(post.BANDS_MHZ) / 1e3, values, marker="o", label=corner)
     axis.axhline(5, color="k", linewidth=0.6)
     finish(figure, axis, "gain.png", "Conversion gain at -30 dBm (gain bench, schematic)",
