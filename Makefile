@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic system check test plots clean
+.PHONY: all deps logic system check test plots crossings clean
 
 all: logic
 
@@ -33,6 +33,10 @@ check: test logic
 PLOT_RUN ?= build/signoff/majorband/spec
 plots: deps
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
+
+# every bench at the corner crossings, outside CI
+crossings: deps logic
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

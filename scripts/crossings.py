@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Corner crossings
+
+Runs the benches of every block at the crossings of process, supply,
+temperature and passives that the specification's ranges allow, outside CI,
+and writes the figures to doc/notes/corner-crossings-table.md.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "crossings"
+CONFIG = WORK / "crossings.toml"
+TABLE = ROOT / "doc" / "notes" / "corner-crossings-table.md"
+
+# name, process, supply, temperature, passives
+CROSSINGS = [
+    ("ss_hot_low", "ss", 1.7, 85, None),
+    ("ff_hot_low", "ff", 1.7, 85, None),
+    ("ff_cold_high", "ff", 1.9, -40, None),
+    ("sf_typical", "sf", 1.8, 27, None),
+    ("fs_typical", "fs", 1.8, 27, None),
+    ("ss_cold_low_rc", "ss", 1.7, -40, "low"),
+    ("ff_hot_high_rc", "ff", 1.9, 85, "high"),
+]
+
+BENCHES = ["s11", "baseband", "stability", "trim", "noise", "comparator", "startup", "gain", "system"]
+
+# figures printed beside the rows
+FIGURES = {
+    "s11": ["iref_headroom_v"],
+    "stability": ["loop_dc_lo_db", "bleed2_lo_avg", "vcm_out_lo", "sat_min_mv"],
+    "trim": ["bleed2_ma", "sat_min_mv", "reserve_mv"],
+    "comparator": ["comparator_offset_mv", "resolved_1mv"],
+    "startup": ["startup_settle_ns", "v_iref"],
+    "system": ["settle_margin_ns", "done_after_code_ns"],
+}
+
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*?) at (\S+)")
+BENCH_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+
+
+def write_config():
+    lines = ['# Made by scripts/crossings.py, do not edit', 'include = "signoff/majorband.toml"', ""]
+    for name, process, vdd, temp, passives in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        lines.append("")
+    WORK.mkdir(parents=True, exist_ok=True)
+    CONFIG.write_text("\n".join(lines))
+
+
+def command(corner, cores):
+    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corner,
+            "--samples", "0", "-j", str(cores), "--out", str((WORK / corner).relative_to(ROOT))]
+
+
+def run(corner, cores):
+    print(f"crossings: running {corner}", flush=True)
+    result = subprocess.run(command(corner, cores), cwd=ROOT, capture_output=True, text=True)
+    (WORK / f"{corner}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        print(f"crossings: signoff sim at {corner} exited {result.returncode}, see {WORK / corner}.log")
+    rows, figures = {}, {}
+    for line in result.stdout.splitlines():
+        match = ROW_LINE.match(line)
+        if match:
+            rows[match.group(1)] = (match.group(2), match.group(3))
+            continue
+        match = BENCH_LINE.match(line)
+        if match and match.group(1) in FIGURES and match.group(2) == corner:
+            pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
+            for name in FIGURES[match.group(1)]:
+                figures[f"{match.group(1)}.{name}"] = pairs.get(name, "none")
+    return result.returncode, rows, figures
+
+
+def write_table(results):
+    corners = [name for name, *_ in CROSSINGS]
+    row_names = sorted({row for _, rows, _ in results.values() for row in rows})
+    figure_names = [f"{bench}.{name}" for bench in FIGURES for name in FIGURES[bench]]
+    lines = ["<!-- Made by scripts/crossings.py (make crossings), do not edit -->", "",
+             "# Figures at the corner crossings", "",
+             "Every figure is a transistor simulation of the schematic. Each crossing was run as",
+             "", "```"]
+    lines += [" ".join(command(corner, "N")) for corner in corners]
+    lines += ["```", "", "| Crossing | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]
+    for name, process, vdd, temp, passives in CROSSINGS:
+        lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives or 'typical'} |")
+    lines += ["", "## Rows", "", "| Row | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for row in row_names:
+        cells = []
+        for corner in corners:
+            status, value = results[corner][1].get(row, ("not run", ""))
+            cells.append(f"{value} ({status})" if value else status)
+        lines.append(f"| {row} | " + " | ".join(cells) + " |")
+    lines += ["", "## Other figures", "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for figure in figure_names:
+        lines.append(f"| {figure} | " + " | ".join(results[corner][2].get(figure, "none") for corner in corners) + " |")
+    TABLE.write_text("\n".join(lines) + "\n")
+    print(f"crossings: wrote {TABLE.relative_to(ROOT)}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run every bench at the corner crossings.")
+    parser.add_argument("-j", "--cores", type=int, default=4, help="cores for each signoff sim")
+    parser.add_argument("--only", help="crossings to run, with commas between them")
+    args = parser.parse_args()
+
+    write_config()
+    wanted = args.only.split(",") if args.only else [name for name, *_ in CROSSINGS]
+    unknown = set(wanted) - {name for name, *_ in CROSSINGS}
+    if unknown:
+        print(f"crossings: unknown crossing {', '.join(sorted(unknown))}")
+        return 2
+    results = {}
+    status = 0
+    for corner in [name for name, *_ in CROSSINGS]:
+        if corner in wanted:
+            code, rows, figures = run(corner, args.cores)
+        else:
+            code, rows, figures = 0, {}, {}
+        status |= code != 0
+        results[corner] = (code, rows, figures)
+        misses = [row for row, (state, _) in rows.items() if state != "met"]
+        print(f"crossings: {corner}: {len(rows) - len(misses)} rows met, missed or unmeasured: {', '.join(misses) or 'none'}")
+    write_table(results)
+    return 1 if status else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

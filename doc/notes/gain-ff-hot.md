@@ -7,3 +7,5 @@ Raising the driver and bleed-1 currents by 25% made it worse (3.2 dB at 3.432 GH
 The fix lowers the degeneration to 1.3 nH per side. The transconductance from the available amplitude rises from about 7.4 to 8.4 to 9.2 mS per side at tt, still inside the 6.5 to 10 mS budget, and the RF current at -15 dBm stays at 0.46 of the quad current. The gain bench then reads 8.3, 8.7 and 8.3 dB at tt and 5.35, 6.02 and 5.95 dB at ff_hot, and S11 does not move by more than 0.1 dB. A lower Ls gives little more, because the gate-drain and gate-source capacitance then set the input current.
 
 The bleed-2 saturation voltage at ff_hot is still over its 0.2 V budget. A bias that holds the quad current against vdd and temperature is left for the corner closure.
+
+The replica bias of the corner closure fixed that. Bleed 2 carries 0.33 mA at ff_hot with 82 mV of saturation margin, and the gain bench reads 6.53, 7.19 and 7.11 dB there (see the note on gain and pole margins).
