@@ -6,6 +6,7 @@
 .param lo_shift=0
 .param lo_amp=0.4
 .param ref_step=0
+.param replica_step=0
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
@@ -31,6 +32,9 @@ rshn qs_s xpath.lon_g {1k + (1 - hold)*1e12}
 
 * step the reference for the common-mode step response
 vstep vcm_loop vcm_ref dc 0 pulse(0 {ref_step} 45n 100p 100p 1 1)
+
+* step the current into the driver gate bias, for the replica loop
+ireplica 0 xpath.vg_rf dc 0 pulse(0 {replica_step} 5n 100p 100p 1 1)
 
 * terminate the RF port, 100 Ohm balun
 rrfp rfp 0 50
@@ -141,6 +145,38 @@ set overshoot = "$&overshoot"
 set cm_rise = "$&cm_rise"
 
 * loop gain at the plain operating point, no LO
+* step the replica loop without LO, 20 uA into vg_rf
+* The overshoot is taken on means over 100 ps, so that the ladder's own ring at
+* the band centres does not count.
+echo "stability: replica step response"
+alterparam ref_step=0
+alterparam lo_amp=0
+alterparam replica_step=20u
+reset
+save xpath.vg_rf
+tran 2p 25n 0 2p
+linearize xpath.vg_rf
+let vg = v(xpath.vg_rf)
+let per_window = 50
+let n_before = floor(5e-9/2e-12)
+let vg_before = mean(vg[n_before - 500, n_before - 1])
+let vg_end = mean(vg[length(vg) - 1000, length(vg) - 1])
+let vg_peak = vg_before
+let k = 0
+while k < 100
+  let w = mean(vg[n_before + k*per_window, n_before + (k + 1)*per_window - 1])
+  if abs(w - vg_before) > abs(vg_peak - vg_before)
+    let vg_peak = w
+  end
+  let k = k + 1
+end
+let replica_overshoot = 100*(vg_peak - vg_end)/(vg_end - vg_before)
+let replica_step_mv = 1000*(vg_end - vg_before)
+set replica_overshoot = "$&replica_overshoot"
+set replica_step_mv = "$&replica_step_mv"
+alterparam replica_step=0
+alterparam lo_amp=0.4
+
 echo "stability: loop gain without LO"
 alterparam ref_step=0
 alterparam lo_amp=0
@@ -232,6 +268,8 @@ echo "f_unity_lo = $&f_unity"
 echo "pm_lo_deg = $&pm_lo"
 echo "cm_step_mv = $cm_rise"
 echo "cm_overshoot_pct = $overshoot"
+echo "replica_step_mv = $replica_step_mv"
+echo "replica_overshoot_pct = $replica_overshoot"
 echo "phase_margin_deg = $&pm_lo"
 .endc
 

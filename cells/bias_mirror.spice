@@ -8,10 +8,12 @@ XN0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.1
 XN0C iref vb_casc n0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 
 * cascode gate, 10 uA through a long diode
+* At about seven times the reference's current density the diode puts the gate about one
+* saturation voltage above the reference's own gate.
 XNB1 nb1 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPB2 vb_casc nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNB2 vb_casc vb_casc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB2 vb_casc vb_casc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * common-mode reference, vdd - 0.40 V
 * twelve load-sized resistors carry 48 uA, 9 uA of it into the cm_loop divider
@@ -35,11 +37,11 @@ XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.1
 XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 XP2 vb_p1 vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* quad current reference, 210 uA
-XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=8 ad=6.09 as=7.612 pd=45.32 ps=56.65
-XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.5 nf=8 ad=6.09 as=7.612 pd=45.32 ps=56.65
-XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
-XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
+* quad current reference, 205 uA
+XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=41 l=1 nf=8 ad=5.945 as=7.431 pd=44.32 ps=55.4
+XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=41 l=0.5 nf=8 ad=5.945 as=7.431 pd=44.32 ps=55.4
+XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
+XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
 
 * half-circuit replica at a quarter of the core, sets the driver gate
 * The replica driver takes the replica bleed-1 current plus the quad reference, so the

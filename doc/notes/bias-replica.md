@@ -4,7 +4,7 @@ The first bias point sank iref into two stacked diodes, so with a kit PMOS mirro
 
 iref now enters one NMOS diode (10/1) under its own cascode, in a wide-swing cascode mirror whose cascode gate comes from a separate 10 uA branch. v(iref) is 0.78, 0.82 and 0.75 V at tt, ss_cold and ff_hot, which leaves 1.02, 0.88 and 1.15 V of headroom for the source. The cm_loop and preamp tails take their gate from the iref node, so bias_mirror has no vb_tail port any more.
 
-The driver gate comes from a half-circuit replica at a quarter of the core. A bleed-1 slice (10/0.15, on the same vb_p1 as bleed 1) and a 210 uA quad reference both flow into a driver slice (15/0.15), and a quad slice (8/0.15, gate at vlo_cm) holds the driver slice's drain at the core's tail voltage. Because the replica driver carries the replica bleed-1 current plus the reference, the core's driver current is its bleed-1 current plus four times the reference, and the quad current no longer depends on how well bleed 1 matches its own gate reference. The bleed-1 and driver fingers are the same width as the core's (2 um and 3 um), so the slices are true quarters.
+The driver gate comes from a half-circuit replica at a quarter of the core. A bleed-1 slice (10/0.15, on the same vb_p1 as bleed 1) and a 205 uA quad reference both flow into a driver slice (15/0.15), and a quad slice (8/0.15, gate at vlo_cm) holds the driver slice's drain at the core's tail voltage. Because the replica driver carries the replica bleed-1 current plus the reference, the core's driver current is its bleed-1 current plus four times the reference, and the quad current no longer depends on how well bleed 1 matches its own gate reference. The bleed-1 and driver fingers are the same width as the core's (2 um and 3 um), so the slices are true quarters.
 
 A replica at a tenth of the core was tried first. Its 6 um driver slice and 4 um bleed-1 slice have a threshold sigma of 5 to 8 mV, which the core's transconductance turns into 0.12 mA sigma of quad current. Three of 16 mismatch samples then cut bleed 2 off with the LO running, and the common mode sat 55 mV low. At a quarter the sigma is 0.06 mA, and bleed 2 carries 0.22 to 0.39 mA over the 16 samples at tt.
 
