@@ -2,19 +2,19 @@
 
 .subckt cm_loop bbp bbn vcm_ref vb_p2 vb_tail vdd vss
 
-* sense divider, 0.85 of the output common mode
+* sense divider, 0.8 of the output common mode
 * The division puts the pair's tail between the tail device's saturation voltage and
-* the 0.45 to 0.95 V that the bleed-2 gates need.
+* the 0.4 to 0.9 V that the bleed-2 gates need with the LO running.
 XRS1 bbp cms vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRS2 bbn cms vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRS3 cms cmd vss sky130_fd_pr__res_high_po w=0.35 l=85
-XRS4 cmd vss vss sky130_fd_pr__res_high_po w=0.35 l=85
+XRS3 cms cmd vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRS4 cmd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * matched reference divider
 XRR1 vcm_ref refs vss sky130_fd_pr__res_high_po w=0.35 l=60
 XRR2 vcm_ref refs vss sky130_fd_pr__res_high_po w=0.35 l=60
-XRR3 refs refd vss sky130_fd_pr__res_high_po w=0.35 l=85
-XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=85
+XRR3 refs refd vss sky130_fd_pr__res_high_po w=0.35 l=60
+XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * input pair, sense on the mirror diode side
 * wide for weak inversion, so that the tail stays in saturation at ss and -40 C

@@ -8,4 +8,4 @@ The fix lowers the degeneration to 1.3 nH per side. The transconductance from th
 
 The bleed-2 saturation voltage at ff_hot is still over its 0.2 V budget. A bias that holds the quad current against vdd and temperature is left for the corner closure.
 
-The replica bias of the corner closure fixed that. Bleed 2 carries 0.33 mA at ff_hot with 82 mV of saturation margin, and the gain bench reads 6.53, 7.19 and 7.11 dB there (see the note on gain and pole margins).
+The replica bias of the corner closure fixed that. Bleed 2 carries 0.29 mA at ff_hot with 115 mV of saturation margin, and the gain bench reads 6.64, 7.30 and 7.22 dB there (see the note on gain and pole margins).
