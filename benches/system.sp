@@ -5,6 +5,7 @@ majorband-mixer system bench with the trim logic
 * and the RF tone starts at 123 ns, 132 MHz above the 3.960 GHz LO. The
 * post script holds the same times.
 .param rf_emf=14.142m
+.param offset_codes=0
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
@@ -47,6 +48,19 @@ atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
 atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic
 atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d] [code5 code4 code3 code2 code1 code0 done] trim_dac
 
+* untrimmed offset of offset_codes trim steps, positive raises bbp
+* A code step moves the differential DAC current by two LSB units, so the
+* copy is 2 |offset_codes| LSB fingers from vb_dac into one output. A .if
+* makes ngspice evaluate parameters in file order, which the kit's resistor
+* models fail, so the copy is wired through 1 mOhm or 1 TOhm instead. At 0 it
+* is cut off from both outputs and from vb_dac.
+xoffset offset_d offset_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ m={max(2*abs(offset_codes), 1)}
+roffset_p offset_d bbp {offset_codes > 0 ? 1m : 1e12}
+roffset_n offset_d bbn {offset_codes < 0 ? 1m : 1e12}
+roffset_g offset_g xdut.xpath.vb_dac {offset_codes != 0 ? 1m : 1e12}
+roffset_off offset_g vdd {offset_codes != 0 ? 1e12 : 1m}
+
 * next-stage load
 cloadp bbp 0 0.5p
 cloadn bbn 0 0.5p
@@ -61,6 +75,13 @@ meas tran vdd_avg avg v(vdd) from=100n to=115n
 let iref_headroom_v = vdd_avg - iref_avg
 echo "v_iref = $&iref_avg"
 echo "iref_headroom_v = $&iref_headroom_v"
+
+* untrimmed output at the MSB trial code, 19 LO periods before en
+meas tran untrimmed_p avg v(bbp) from=16.2020n to=21n
+meas tran untrimmed_n avg v(bbn) from=16.2020n to=21n
+let untrimmed_mv = 1000*(untrimmed_p - untrimmed_n)
+echo "untrimmed_mv = $&untrimmed_mv"
+
 let vout = v(bbp)-v(bbn)
 let vcm = (v(bbp)+v(bbn))/2
 let en = v(en)

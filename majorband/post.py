@@ -21,6 +21,7 @@ RF_POWER_DBM = -30.0
 SYSTEM_OFFSET_WINDOW = (115e-9, 115e-9 + IF_PERIOD)
 SYSTEM_RF_START = 123e-9
 SYSTEM_CODE_BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
+LO_PERIOD = 1 / 3.96e9
 
 
 def say(name, value):
@@ -65,6 +66,42 @@ def crossing(time, values, level, rising=True, after=0.0):
     t0, t1 = time[index - 1], time[index]
     v0, v1 = values[index - 1], values[index]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def code_at(plot, time, moment, half):
+    """The trim code that the buffered code bits hold at a moment."""
+    code = 0
+    for bit in SYSTEM_CODE_BITS:
+        code = 2 * code + int(np.interp(moment, time, plot[bit].real) > half)
+    return code
+
+
+def search_decisions(plot, time, half, t_en, t_done):
+    """Each search decision as (trial code, output at the end of the trial, bit kept), bit 5 first.
+
+    The decisions are the six rising clock edges before done. The output is
+    averaged over the eight LO periods before each edge, where the trial has
+    had its longest time to settle.
+    """
+    edges = []
+    t = t_en
+    while True:
+        t = crossing(time, plot["clk"].real, half, after=t)
+        if t is None or t > t_done:
+            break
+        edges.append(t)
+    if len(edges) < len(SYSTEM_CODE_BITS):
+        raise measure.MeasureError(f"{len(edges)} clock edges between en and done, fewer than the code bits")
+    edges = edges[-len(SYSTEM_CODE_BITS):]
+    after = edges[1:] + [t_done + 1e-9]
+    decisions = []
+    for rank, (edge, later) in enumerate(zip(edges, after)):
+        trial = code_at(plot, time, edge - 0.1e-9, half)
+        output = measure.mean(time, plot["vout"].real, edge - 8 * LO_PERIOD, edge)
+        mask = 1 << (len(SYSTEM_CODE_BITS) - 1 - rank)
+        kept = bool(code_at(plot, time, later - 0.1e-9, half) & mask)
+        decisions.append((trial, output, kept))
+    return decisions
 
 
 def post_gain():
@@ -138,10 +175,18 @@ def post_system():
     if margins:
         say("settle_margin_ns", 1e9 * min(margins))
 
+    # trial codes and decisions against the settled output
+    # A bit is dropped when the comparator finds the output above zero.
+    decisions = search_decisions(plot, time, half, t_en, t_done)
+    for rank, (trial, _, _) in enumerate(decisions):
+        say(f"trial_code_bit{len(decisions) - 1 - rank}", trial)
+    say("wrong_decisions", sum(kept == (output > 0) for _, output, kept in decisions))
+
     # offset after calibration, RF port terminated
     start, stop = SYSTEM_OFFSET_WINDOW
     if t_done > start:
         raise measure.MeasureError("done rises after the offset window opens")
+    say("final_code", code_at(plot, time, start, half))
     say("offset_mv", 1e3 * measure.mean(time, plot["vout"].real, start, stop))
     say("vcm_v", measure.mean(time, plot["vcm"].real, start, stop))
 
