@@ -170,7 +170,7 @@ while k < 100
   end
   let k = k + 1
 end
-let replica_overshoot = 100*(vg_peak - vg_end)/(vg_end - vg_before)
+let replica_overshoot = max(0, 100*(vg_peak - vg_end)/(vg_end - vg_before))
 let replica_step_mv = 1000*(vg_end - vg_before)
 set replica_overshoot = "$&replica_overshoot"
 set replica_step_mv = "$&replica_step_mv"

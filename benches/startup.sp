@@ -53,7 +53,7 @@ set num_threads=1
 * Stop at 500 ns, half as long again as the 330 ns that ss_cold needs while
 * the driver bias charges its decoupling.
 echo "startup: supply ramp from 0 V"
-save v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.vb_tail) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
+save v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.xpath.xbias.vb_casc) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
 tran 5p 500n 0 5p uic
 
 * average the end over 40 LO periods
@@ -75,7 +75,7 @@ set err_end = "$&err_end"
 
 * find the last two-period window outside 10 mV of the end value
 * 101 steps of 5 ps span two LO periods within 0.05 ps.
-linearize v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.vb_tail) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
+linearize v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.xpath.xbias.vb_casc) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
 let err = (v(bbp) + v(bbn))/2 - v(xdut.vcm_ref)
 let span = 101
 let count = floor(length(err)/span)
@@ -93,7 +93,7 @@ end
 echo "startup_settle_ns = $&settle"
 
 * keep the waveforms for plots
-write startup.raw err v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.vb_tail) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
+write startup.raw err v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.xpath.xbias.vb_casc) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
 .endc
 
 .end

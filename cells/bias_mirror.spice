@@ -59,8 +59,9 @@ XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=
 XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=41.28 ps=46.44
 
 * quad gate common mode, 0.74 of vdd
-XRL1 vdd vlo_cm vss sky130_fd_pr__res_high_po w=0.35 l=30
-XRL2 vlo_cm vss vss sky130_fd_pr__res_high_po w=0.35 l=87
+* 16 uA through the divider lets vlo_cm settle within about 30 ns of power-up
+XRL1 vdd vlo_cm vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRL2 vlo_cm vss vss sky130_fd_pr__res_high_po w=0.35 l=29
 
 * decoupling
 XCG vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
