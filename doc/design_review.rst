@@ -128,3 +128,140 @@ Second review
      - A second configuration of kind analog for mixer_core, with DRC, LVS
        and extracted simulation, once the core is drawn.
      - not built yet, listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists, operating points and waveforms at tt,
+ss_cold and ff_hot after a clean run in which every transistor row was met on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ss_cold the 2/0.5 mirror of cm_loop needs 1.42 V of source-gate
+       voltage, so the sense device has 38 mV across it and the loop gain
+       falls to about 28 dB.
+     - Serious
+     - Mirror 10/0.5, dominant capacitor 1.15 pF, sense divider kept at 0.8
+       after a 0.85 divider failed at sf, -40 C and 1.7 V.
+     - stability bench (``sat_cm_*_mv``, ``loop_dc_lo_db``), rows
+       ``saturation_margin``, ``cm_loop_gain``, ``cm_loop_stability``,
+       ``cm_startup``, and the crossings
+   * - F2
+     - Bleed 2 runs from cut-off to the edge of triode, because the driver
+       and bleed-1 currents come from unrelated replicas.
+     - Serious
+     - The driver gate comes from a half-circuit replica at a quarter of the
+       core, in which the driver slice carries the bleed-1 slice's current
+       plus a quad reference. Bleed 2 stays on without the LO, and its
+       budget with the LO is revised to 0.2 to 0.3 mA.
+     - trim and stability benches (``bleed2_ma``, ``sat_bleed2_mv``), rows
+       ``bleed2_budget`` and ``saturation_margin``, trim bench on 16
+       mismatch samples
+   * - F3
+     - 5.35 dB of gain at ff_hot and a 310 MHz pole at ss_cold leave no room
+       for extraction.
+     - Serious
+     - The replica bias restores the gain at ff_hot, and 667 Ohm loads give
+       the pole its margin. Both bounds hold: at least 6.64 dB and 326 MHz.
+     - gain and baseband benches at every corner
+   * - F4
+     - No bench starts from zero, so a second state of the loop or a slow
+       bias would stay hidden.
+     - Serious
+     - Start-up bench with a 20 ns supply ramp from 0 V, every node at 0,
+       LO running and a mid code.
+     - row ``cm_startup`` at every corner and at the crossings
+   * - F5
+     - The comparator chain gets 2.8 ns after the code change, so a trial
+       step is still 13 to 20% unsettled at the strobe.
+     - Serious
+     - STROBE_FIX
+     - system bench (``settle_margin_ns``), rows ``settle_margin``,
+       ``search_directed``, ``offset_cal_bit4``, ``offset_cal_bit3``
+   * - F6
+     - Without mismatch the corners have no offset, and the mismatch rows run
+       only at tt, so no row sees a wrong decision.
+     - Serious
+     - A bench parameter sets an untrimmed offset in trim codes, and the
+       directed cases overshoot the bit-4 and bit-3 trials by 1.5 codes in
+       both signs. The post script counts decisions that disagree with the
+       settled output.
+     - rows ``offset_cal_bit4``, ``offset_cal_bit3``, ``search_directed``,
+       ``offset_cal_mismatch_corners``
+   * - F7
+     - iref enters two stacked diodes and needs 1.71 V at ss_cold, above
+       the 1.7 V supply.
+     - Serious
+     - iref enters one diode under a wide-swing cascode, and every bench
+       feeds it from a kit PMOS mirror at vdd.
+     - ``iref_headroom_v`` printed by every bench that runs mixer_top, row
+       ``iref_headroom``
+   * - F8
+     - done and the last code bit change at the same edge but are measured
+       at different points, so done_after_code can read below zero.
+     - Minor
+     - DONE_FIX
+     - system bench (``done_after_code_ns``)
+
+Review of the bias change
+-------------------------
+
+The new bias moved the driver gate bias to a replica and removed the vb_tail
+port, so it was reviewed again by a reader who had only the requirements, the
+plan and the change. The reader simulated with simple stand-ins for the blocks
+it did not have.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With a 0.85 sense divider, at sf, -40 C and 1.7 V, vb_p2 settles at
+       0.42 V and the pair's tail at 0.34 V, so both input devices of
+       cm_loop keep 18 mV of saturation margin and the loop gain is 16 dB.
+     - Serious
+     - The divider stays at 0.8. The same case then keeps 83 mV and 26 dB.
+     - stability bench at that crossing (corner crossings note), rows
+       ``saturation_margin`` and ``cm_loop_gain``
+   * - B2
+     - The replica's drain sits below the core's quad tail with the LO
+       running, and the replica has no degeneration resistance, so the quad
+       current is not four times the reference.
+     - Minor
+     - The reference is set for the quad current that the core takes with
+       the LO, and the bleed-2 budget is restated as 0.2 to 0.3 mA.
+     - row ``bleed2_budget``
+   * - B3
+     - The cascode gate sat near 1.45 V, so the cascodes over the copies
+       were in triode and the quad reference PMOS left 0.23 V at its drain
+       at sf, -40 C and 1.7 V.
+     - Minor
+     - The cascode gate diode runs at seven times the reference's current
+       density (1.09 to 1.12 V), and the reference PMOS is 60 um wide.
+     - operating point in the crossings, row ``saturation_margin``
+   * - B4
+     - The reference cannot sink iref until vdd passes about 1 V, so an
+       ideal source would lift iref without bound during the ramp.
+     - Minor
+     - The benches feed iref from a PMOS mirror at vdd, which bounds it. No
+       second state was found.
+     - row ``cm_startup``
+   * - B5
+     - The replica is a new feedback loop with no row of its own.
+     - Minor
+     - The stability bench steps 20 uA into vg_rf and reports the overshoot.
+     - row ``replica_step``
