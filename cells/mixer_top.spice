@@ -27,7 +27,7 @@ xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
 * offset comparator
 xlp bbp bbn fp fn vss offset_lowpass
 xpre fp fn pp pn vb_tail vdd vss preamp
-xlatch pp pn clk_b comp_q vdd vss strongarm_latch
+xlatch pp pn strobe comp_q vdd vss strongarm_latch
 
 * code buffers, true and complement
 xbuf5 code5 vss vss vdd vdd c5 sky130_fd_sc_hd__buf_1
@@ -43,8 +43,16 @@ xinv2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_1
 xinv1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_1
 xinv0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
 
-* strobe on the falling clock edge
-xclkinv clk vss vss vdd vdd clk_b sky130_fd_sc_hd__clkinv_4
+* Strobe after the falling clock edge, delayed by four kit delay buffers.
+* The trim DAC then has at least 4 ns from the last code change at c5..c0
+* to the strobe at every corner, and comp still reaches the trim logic well
+* before the next rising edge (doc/notes/strobe-timing.md). The strobe is
+* made from the clk pin, not from the trim logic's clock tree.
+xdly1 clk vss vss vdd vdd strobe_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly2 strobe_d1 vss vss vdd vdd strobe_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly3 strobe_d2 vss vss vdd vdd strobe_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly4 strobe_d3 vss vss vdd vdd strobe_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xclkinv strobe_d4 vss vss vdd vdd strobe sky130_fd_sc_hd__clkinv_4
 
 * comparator output driver
 xcompbuf comp_q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
@@ -60,7 +68,7 @@ cw_fp fp vss 5f
 cw_fn fn vss 5f
 cw_pp pp vss 5f
 cw_pn pn vss 5f
-cw_clkb clk_b vss 10f
+cw_strobe strobe vss 10f
 cw_dp dp vss 5f
 cw_dn dn vss 5f
 cw_tp tp vss 5f
