@@ -1,9 +1,11 @@
 # Repair after clock tree
 
-# At the slow corner code and done must be valid 0.8 ns after the mean clock
-# arrival, and a reset flop alone takes about 0.85 ns. Clock the registers that
-# drive outputs from the root buffer instead of a leaf buffer, so that they
-# launch one buffer stage ahead of the mean.
+# Code and done are timed from the rising edge at the clk port, and the trim
+# DAC settles from their change until the comparator strobes (trim_sar.sdc).
+# Clock the registers that drive outputs from the root buffer instead of a
+# leaf buffer, so that they launch one buffer stage earlier and the DAC gets
+# that stage's delay as settling time. This was first done to meet the 0.8 ns
+# budget against the mean clock arrival (doc/notes/slack-slow.md).
 set block [ord::get_db_block]
 set clock_port [lindex [get_property [lindex [get_clocks clk] 0] sources] 0]
 set port_net [[$block findBTerm [get_full_name $clock_port]] getNet]

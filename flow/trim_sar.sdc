@@ -1,7 +1,5 @@
 # Trim logic constraints
 
-source /opt/signoff/sdc.tcl
-
 # calibration clock
 create_clock -name clk -period 10.0 [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -18,16 +16,30 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en comp}]
 set_load 0.005 [get_ports {code[*] done}]
 
-# The comparator strobes on the falling edge, so comp settles between
-# 5.3 and 8 ns after the rising edge that samples it.
-set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 8.0 [get_ports comp]
-set_input_delay {*}$outside -min 5.3 [get_ports comp]
+# The comparator in mixer_top strobes after the falling clock edge, through
+# four sky130_fd_sc_hd__clkdlybuf4s50_1 and a clkinv_4 that take their clock
+# from the clk pin, not from this block's clock tree. So comp, code and done
+# are timed against the rising edge at the clk port itself (no reference
+# pin), and the tree's insertion delay counts against them. The figures
+# below are from the system and comparator benches at tt, ss_cold and
+# ff_hot (doc/notes/strobe-timing.md).
 
-# The trim DAC needs 4 ns to settle before the strobe at 5 ns, so code and
-# done must be valid 1 ns after the rising edge.
-set_output_delay {*}$outside -max 9.0 [get_ports {code[*] done}]
-set_output_delay {*}$outside -min 0.0 [get_ports {code[*] done}]
+# The strobe chain adds 1.14 ns (ff_hot) to 1.89 ns (ss_cold) to the falling
+# edge at 5 ns. comp settles at most 7.30 ns after the rising edge in the
+# system bench and 7.65 ns with the 1 mV inputs of the comparator bench,
+# both at ss_cold. The upper bound leaves 0.85 ns more for smaller inputs.
+# comp cannot move before the earliest strobe, 6.14 ns after the rising
+# edge (ff_hot).
+set_input_delay -clock clk -max 8.5 [get_ports comp]
+set_input_delay -clock clk -min 6.0 [get_ports comp]
+
+# The trim DAC needs 4 ns from the code at its switch gates to the earliest
+# strobe at 6.14 ns. The kit buffers in front of the gates take at most
+# 0.11 ns (ss_cold), and the budget allows 0.2 ns for them. So code and done
+# must be valid 6.14 - 4.0 - 0.2 = 1.94 ns after the rising edge at the
+# port, and the output delay is 10.0 - 1.94 = 8.06 ns.
+set_output_delay -clock clk -max 8.06 [get_ports {code[*] done}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] done}]
 
 # en enters a synchroniser, and rst_n releases only in the idle state,
 # where every register already holds its reset value.

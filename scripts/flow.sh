@@ -55,8 +55,16 @@ for corner in slow fast; do
     hold=$(echo "$result" | awk '{ print $5 }')
     echo "flow: $corner setup $setup ns, hold $hold ns"
     eval slack_$corner=$(worst $setup $hold)
+
+    # latest code or done arrival after the rising edge at the clk port
+    output=$(sed -n 's/^CLK_TO_OUTPUT_RESULT \([0-9.][0-9.]*\)$/\1/p' $work/slack_$corner.log)
+    [ -n "$output" ] || { echo "flow: no clock-to-output figure at $corner, see $work/slack_$corner.log"; exit 1; }
+    echo "flow: $corner clock to code or done $output ns"
+    eval clk_to_code_$corner=$output
 done
 
 echo "route_violations = $violations"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
+# benches/system.sp takes this figure as its d_cosim delay
+echo "clk_to_code_slow_ns = $clk_to_code_slow"
