@@ -28,6 +28,9 @@ set_load 0.005 [get_ports {code[*] done}]
 # edge at 5 ns. comp settles at most 7.30 ns after the rising edge in the
 # system bench and 7.65 ns with the 1 mV inputs of the comparator bench,
 # both at ss_cold. The upper bound leaves 0.85 ns more for smaller inputs.
+# A decision on an input at the trip point takes longer, and no bound
+# covers it: two of the 16 mismatch samples at ss_cold settled comp 9.15
+# and 9.32 ns after the edge (doc/notes/strobe-timing.md).
 # comp cannot move before the earliest strobe, 6.14 ns after the rising
 # edge (ff_hot).
 set_input_delay -clock clk -max 8.5 [get_ports comp]
