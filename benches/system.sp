@@ -36,12 +36,17 @@ ven en_s 0 pwl(0 0 21.05n 0 21.15n {vdd})
 ren en_s en 50
 
 * trim logic through bridges
-* The d_cosim delay bounds the routed block's clock-to-output at the slow
-* Liberty corner (ss_n40C_1v60). The routed block needs 1.26 ns (clock root
-* buffer, dfrtp_1 and inverter on code[5]). The 2.05 ns of the first routed
-* block is kept, because it leaves the DAC less time to settle.
+* The d_cosim delay is the routed block's latest arrival at code and done
+* after the rising edge at its clk port, at the slow Liberty corner
+* (ss_n40C_1v60, 5% late derate), with the clk driver and the clock tree:
+* clk_to_code_slow_ns = 1.4272 from scripts/flow.sh on the trim logic of
+* commit b6a74b0 (code[5]: clock root buffer, dfrtp_1, inv_1). The code
+* then reaches the DAC switch gates 1.5 to 1.6 ns after the rising clock
+* crossing, and the strobe chain in mixer_top strobes the comparator at
+* least 4 ns later. done leaves the logic at the same edge as the last code
+* change, through the same kind of bridge.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=2.05n)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4272n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
 atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic
@@ -55,6 +60,7 @@ xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 v
 
 .control
 save v(iref) v(vdd) v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xpath.strobe)
 tran 5p 153.4n 0 5p
 meas tran iref_avg avg v(iref) from=100n to=115n
 meas tran vdd_avg avg v(vdd) from=100n to=115n
@@ -73,7 +79,14 @@ let c3 = v(xdut.xpath.c3)
 let c2 = v(xdut.xpath.c2)
 let c1 = v(xdut.xpath.c1)
 let c0 = v(xdut.xpath.c0)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+let strobe = v(xdut.xpath.strobe)
 let isup = -i(vvdd)
-write system.raw vout vcm en done clk comp c5 c4 c3 c2 c1 c0 isup
+write system.raw vout vcm en done clk comp c5 c4 c3 c2 c1 c0 code5 code4 code3 code2 code1 code0 strobe isup
 .endc
 .end

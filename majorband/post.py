@@ -20,7 +20,11 @@ RF_POWER_DBM = -30.0
 # system bench timing, as placed in benches/system.sp
 SYSTEM_OFFSET_WINDOW = (115e-9, 115e-9 + IF_PERIOD)
 SYSTEM_RF_START = 123e-9
+SYSTEM_CLOCK_PERIOD = 10e-9
+# code at the DAC switch gates, the kit buffer outputs in mixer_top
 SYSTEM_CODE_BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
+# code at the dac_bridge outputs, where it leaves the trim logic beside done
+SYSTEM_CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0")
 
 
 def say(name, value):
@@ -67,6 +71,75 @@ def crossing(time, values, level, rising=True, after=0.0):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def crossings(time, values, level):
+    """Times of every crossing of a level, either way, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0] + 1
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def last_change(time, waves, level, before=np.inf):
+    """Latest crossing of a level by any of the waves before a time, or None."""
+    latest = None
+    for wave in waves:
+        times = crossings(time, wave, level)
+        times = times[times < before]
+        if times.size:
+            latest = times[-1] if latest is None else max(latest, times[-1])
+    return latest
+
+
+def rising_edges(time, values, level, start, stop):
+    """Rising crossings of a level between two times."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = []
+    t = start
+    while True:
+        t = crossing(time, values, level, rising=True, after=t)
+        if t is None or t > stop:
+            return edges
+        edges.append(t)
+
+
+def settle_margins(time, strobe, bits, level, start, stop, period=SYSTEM_CLOCK_PERIOD):
+    """Time from the last code change to each strobe that follows one within a period.
+
+    strobe is the latch's own clock node, which strobes on its rising edge.
+    bits are the code waves at the DAC switch gates. Strobes that follow no
+    code change within a period decide on a code that has long settled.
+    """
+    margins = []
+    for edge in rising_edges(time, strobe, level, start, stop):
+        latest = last_change(time, bits, level, before=edge)
+        if latest is not None and edge - latest < period:
+            margins.append(edge - latest)
+    return margins
+
+
+def comp_after_clock(time, clk, comp, strobe, level, start, stop, period=SYSTEM_CLOCK_PERIOD):
+    """Delay of comp's settled value from the rising clock edge before its strobe.
+
+    A change of comp belongs to the last strobe before it. A decision on an
+    input near the trip point can make comp move more than once, so the last
+    move before the next strobe counts. The trim logic samples comp at the
+    next rising edge, one period after that clock edge.
+    """
+    delays = []
+    clock_edges = np.array(rising_edges(time, clk, level, time[0], np.inf))
+    comp_changes = crossings(time, comp, level)
+    for edge in rising_edges(time, strobe, level, start, stop):
+        launch = clock_edges[clock_edges < edge]
+        moved = comp_changes[(comp_changes > edge) & (comp_changes < edge + period)]
+        if launch.size and moved.size:
+            delays.append(moved[-1] - launch[-1])
+    return delays
+
+
 def post_gain():
     gains = []
     for band in BANDS_MHZ:
@@ -104,39 +177,44 @@ def post_system():
         raise measure.MeasureError("en or done never rises")
     say("cal_time_ns", 1e9 * (t_done - t_en))
 
-    # last code change before done
-    last_change = t_en
-    for bit in SYSTEM_CODE_BITS:
-        wave = plot[bit].real > half
-        changes = np.nonzero(wave[1:] != wave[:-1])[0]
-        if changes.size:
-            last_change = max(last_change, time[changes[-1] + 1])
-    say("done_after_code_ns", 1e9 * (t_done - last_change))
-    if last_change > t_done + 0.2e-9:
-        raise measure.MeasureError(f"code changed at {last_change * 1e9:.2f} ns, after done at {t_done * 1e9:.2f} ns")
+    # done and the last code change
+    # The trim logic raises done at the clock edge of the bit-0 decision,
+    # which is the edge of the last code change when that decision clears
+    # bit 0 and one period after it when it keeps bit 0. Both are timed at
+    # the dac_bridge outputs, where they leave the logic together, so the
+    # figure reads 0 or one period; the kit buffers in front of the DAC add
+    # their own delay to the code only.
+    pins = [plot[pin].real for pin in SYSTEM_CODE_PINS]
+    last_code = last_change(time, pins, half)
+    if last_code is None:
+        raise measure.MeasureError("the code never changes")
+    say("done_after_code_ns", 1e9 * (t_done - last_code))
+    if last_code > t_done + 0.2e-9:
+        raise measure.MeasureError(f"code changed at {last_code * 1e9:.2f} ns, after done at {t_done * 1e9:.2f} ns")
 
     # settling time left before each strobe
-    strobes = []
-    t = t_en
-    while True:
-        t = crossing(time, plot["clk"].real, half, rising=False, after=t)
-        if t is None or t > t_done:
-            break
-        strobes.append(t)
-    margins = []
-    for strobe in strobes:
-        before = time <= strobe
-        latest = None
-        for bit in SYSTEM_CODE_BITS:
-            wave = plot[bit].real[before] > half
-            changes = np.nonzero(wave[1:] != wave[:-1])[0]
-            if changes.size:
-                moment = time[before][changes[-1] + 1]
-                latest = moment if latest is None else max(latest, moment)
-        if latest is not None and strobe - latest < 10e-9:
-            margins.append(strobe - latest)
-    if margins:
-        say("settle_margin_ns", 1e9 * min(margins))
+    # from the last code change at the DAC switch gates (kit buffer outputs)
+    # to the strobe at the latch's own clock node, after the delay chain
+    bits = [plot[bit].real for bit in SYSTEM_CODE_BITS]
+    strobe = plot["strobe"].real
+    margins = settle_margins(time, strobe, bits, half, t_en, t_done)
+    if not margins:
+        raise measure.MeasureError("no strobe follows a code change during calibration")
+    say("settle_margin_ns", 1e9 * min(margins))
+
+    # strobe chain delay, from the falling clock crossing to the strobe
+    clock_fall = crossing(time, plot["clk"].real, half, rising=False, after=t_en)
+    first_strobe = None if clock_fall is None else crossing(time, strobe, half, rising=True, after=clock_fall)
+    if first_strobe is None:
+        raise measure.MeasureError("no strobe follows a falling clock edge after en")
+    say("strobe_delay_ns", 1e9 * (first_strobe - clock_fall))
+
+    # comp after the rising edge before its strobe, sampled one period later
+    delays = comp_after_clock(time, plot["clk"].real, plot["comp"].real, strobe, half, t_en, t_done)
+    if delays:
+        say("comp_after_clk_ns", 1e9 * max(delays))
+    else:
+        print("comp did not change during calibration, so comp_after_clk_ns has no value", flush=True)
 
     # offset after calibration, RF port terminated
     start, stop = SYSTEM_OFFSET_WINDOW

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from majorband import measure, raw
+from majorband import measure, post, raw
 
 IF_HZ = 132e6
 WINDOW = (1 / IF_HZ, 4 / IF_HZ)
@@ -153,3 +153,68 @@ def test_binary_garbage_refused(raw_folder, tmp_path):
 def test_missing_raw_refused(tmp_path):
     with pytest.raises(raw.RawError):
         raw.read(tmp_path / "absent.raw")
+
+
+def _wave(time, edges, high=1.8, ramp=0.1e-9, start_high=False):
+    """A logic wave that starts low (or high) and toggles at each edge, with linear ramps centred on it."""
+    level = high if start_high else 0.0
+    values = np.full_like(time, level)
+    for edge in edges:
+        target = 0.0 if level else high
+        share = np.clip((time - (edge - ramp / 2)) / ramp, 0.0, 1.0)
+        values = np.where(time >= edge - ramp / 2, level + (target - level) * share, values)
+        level = target
+    return values
+
+
+TIME = np.linspace(0.0, 40e-9, 40001)
+
+
+def test_settle_margin_counts_from_the_latest_bit():
+    bits = [_wave(TIME, [2.5e-9]), _wave(TIME, [3.0e-9], start_high=True), _wave(TIME, [])]
+    strobe = _wave(TIME, [7.5e-9, 12.0e-9, 17.5e-9, 22.0e-9])
+    margins = post.settle_margins(TIME, strobe, bits, 0.9, 0.0, 30e-9)
+    # the strobe at 17.5 ns follows no code change within a period
+    assert margins == pytest.approx([4.5e-9], abs=2e-12)
+
+
+def test_settle_margin_ignores_a_change_after_the_strobe():
+    bits = [_wave(TIME, [3.0e-9, 8.0e-9])]
+    strobe = _wave(TIME, [7.5e-9, 12.0e-9, 17.5e-9, 22.0e-9])
+    margins = post.settle_margins(TIME, strobe, bits, 0.9, 0.0, 30e-9)
+    assert margins == pytest.approx([4.5e-9, 9.5e-9], abs=2e-12)
+
+
+def test_settle_margin_takes_the_strobe_node_not_the_clock():
+    bits = [_wave(TIME, [3.0e-9])]
+    late = _wave(TIME, [7.5e-9, 12.0e-9])
+    early = _wave(TIME, [6.0e-9, 11.0e-9])
+    assert post.settle_margins(TIME, late, bits, 0.9, 0.0, 30e-9) == pytest.approx([4.5e-9], abs=2e-12)
+    assert post.settle_margins(TIME, early, bits, 0.9, 0.0, 30e-9) == pytest.approx([3.0e-9], abs=2e-12)
+
+
+def test_last_change_same_edge_as_done():
+    # done and bit 0 leave the logic at one edge, so done reads no later than the code
+    pins = [_wave(TIME, [2.5e-9]), _wave(TIME, [12.5e-9], start_high=True)]
+    done = _wave(TIME, [12.5e-9])
+    t_done = post.crossing(TIME, done, 0.9)
+    assert t_done - post.last_change(TIME, pins, 0.9) == pytest.approx(0.0, abs=1e-15)
+    assert post.last_change(TIME, [_wave(TIME, [])], 0.9) is None
+
+
+def test_comp_after_clock_from_the_edge_before_its_strobe():
+    clk = _wave(TIME, [1e-9, 6e-9, 11e-9, 16e-9, 21e-9, 26e-9, 31e-9, 36e-9])
+    strobe = _wave(TIME, [7.2e-9, 12.7e-9, 17.2e-9, 22.7e-9, 27.2e-9, 32.7e-9])
+    # comp moves after the strobes at 7.2 and 27.2 ns, and holds after the one at 17.2 ns
+    comp = _wave(TIME, [7.9e-9, 28.3e-9])
+    delays = post.comp_after_clock(TIME, clk, comp, strobe, 0.9, 0.0, 35e-9)
+    assert delays == pytest.approx([6.9e-9, 7.3e-9], abs=2e-12)
+
+
+def test_comp_after_clock_takes_the_settled_value():
+    clk = _wave(TIME, [1e-9, 6e-9, 11e-9, 16e-9])
+    strobe = _wave(TIME, [7.2e-9, 12.7e-9])
+    # a decision near the trip point: comp falls, then rises again to stay
+    comp = _wave(TIME, [8.1e-9, 9.0e-9], start_high=True)
+    delays = post.comp_after_clock(TIME, clk, comp, strobe, 0.9, 0.0, 15e-9)
+    assert delays == pytest.approx([8.0e-9], abs=2e-12)
