@@ -45,9 +45,10 @@ xinv0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
 
 * Strobe after the falling clock edge, delayed by four kit delay buffers.
 * The trim DAC then has at least 4 ns from the last code change at c5..c0
-* to the strobe at every corner, and comp still reaches the trim logic well
-* before the next rising edge (doc/notes/strobe-timing.md). The strobe is
-* made from the clk pin, not from the trim logic's clock tree.
+* to the strobe at every corner. comp reaches the trim logic at least 2.7 ns
+* before the next rising edge at the three corners, but a decision on an
+* input at the trip point can take much longer (doc/notes/strobe-timing.md).
+* The strobe is made from the clk pin, not from the trim logic's clock tree.
 xdly1 clk vss vss vdd vdd strobe_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdly2 strobe_d1 vss vss vdd vdd strobe_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdly3 strobe_d2 vss vss vdd vdd strobe_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
