@@ -70,8 +70,8 @@ First review
        trial was taken as done.
      - Serious
      - The shell declares one input and one output vector, wired in
-       declaration order, and the bench checks that done rises after the
-       last code change.
+       declaration order, and the bench checks that done rises with the
+       last code change, both timed at the bridge outputs.
      - system bench (``cal_time_ns``, ``done_after_code_ns``), co-simulation
        order test in tests/logic
    * - R8
@@ -184,7 +184,11 @@ the schematic.
      - The comparator chain gets 2.8 ns after the code change, so a trial
        step is still 13 to 20% unsettled at the strobe.
      - Serious
-     - STROBE_FIX
+     - The strobe passes four kit delay buffers after the falling clock edge
+       (1.14 to 1.89 ns), the SDC times code, done and comp against the clk
+       port, and the d_cosim delay is the routed clk-to-code figure at the
+       slow Liberty corner (1.43 ns). At least 4.59 ns remain at every
+       corner.
      - system bench (``settle_margin_ns``), rows ``settle_margin``,
        ``search_directed``, ``offset_cal_bit4``, ``offset_cal_bit3``
    * - F6
@@ -209,7 +213,9 @@ the schematic.
      - done and the last code bit change at the same edge but are measured
        at different points, so done_after_code can read below zero.
      - Minor
-     - DONE_FIX
+     - done and the code bits are both timed at the bridge outputs, where
+       done rises with the last code change, so the figure reads 0 or one
+       clock period.
      - system bench (``done_after_code_ns``)
 
 Review of the bias change

@@ -14,12 +14,10 @@ vrst rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 ven en 0 pwl(0 0 40.05n 0 40.15n {vdd} 140n {vdd} 140.1n 0)
 
 * trim logic through bridges
-* The d_cosim delay is the slow clock-to-output of the trim logic, 1.25 ns.
-* It is the CLK to Q rise of sky130_fd_sc_hd__dfstp_1, the slowest output
-* flop that synthesis uses, in sky130_fd_sc_hd__ss_n40C_1v60.lib at 79 ps
-* clock slew and 4.1 fF load.
+* The d_cosim delay is the routed clk-to-code figure at the slow Liberty
+* corner, as in the system bench.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.25n)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4272n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
 atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic

@@ -4,7 +4,7 @@ The trim logic (rtl/trim_sar.sv) drives code and done to the trim DAC, which nee
 
 ## Cause
 
-The stock flow missed this budget by 0.786 ns on code[5]. Note that the clock-tree insertion delay is not the cause, because the output delay is referenced to a register clock pin near the mean arrival and the tree cancels out. The routed path from the register clock pin to the port took about 1.59 ns, for three reasons:
+The stock flow missed this budget by 0.786 ns on code[5]. The output delay was then referenced to a register clock pin near the mean arrival, so the tree's insertion delay was taken to cancel. It does not cancel for the comparator strobe, which comes straight from the clk pin, and the constraints now count from the clk port (see the note on strobe timing). The routed path from the register clock pin to the port took about 1.59 ns, for three reasons:
 
 - code[5] resets to 1, so synthesis mapped it to dfstp_1, whose clock-to-Q is 1.35 ns at the slow corner (dfrtp_1 needs about 0.85 ns).
 - ORFS put a port buffer on every output (clkdlybuf4s15_1, upsized to buf_2 later), which added 0.23 ns.
