@@ -19,4 +19,8 @@ The copy gives the intended offset to within 3% of the mean code step of the sea
 
 ## Limitation
 
-A wrong decision in these cases leaves a residual of 1.5 to 2.5 codes, which is 2 to 5 mV at every corner. That is inside the 8 mV limit, so `offset_cal_bit4` and `offset_cal_bit3` pass even when a decision goes wrong. To catch the error itself, judge the directed cases on `wrong_decisions` (max 0). That figure counts the decisions that disagree with the sign of the output at the end of each trial. It is only meaningful without mismatch. On the 16 mismatch samples at ss_cold, the comparator's own offset turned up to two of the last three decisions, where the output was within 1.7 mV of zero, and every final offset stayed within 2.7 mV.
+A wrong decision in these cases leaves a residual of 1.5 to 2.5 codes, which is 2 to 5 mV at every corner. That is inside the 8 mV limit, so `offset_cal_bit4` and `offset_cal_bit3` pass even when a decision goes wrong. The row `search_directed` therefore judges the same cases on `wrong_decisions` (at most 0). With the first-cut strobe, on the replica bias, both bit-4 cases at ss_cold made one wrong decision and ended at -6.6 and +4.0 mV, which the offset rows passed.
+
+## On the corner-closure circuit
+
+With the later strobe and the replica bias, every directed case takes the trial codes of the table above at tt, ss_cold and ff_hot, makes no wrong decision, and ends within -1.54 to -0.45 mV. The untrimmed offset for 14 codes reads 33.4, 38.7 and 28.7 mV at tt, ss_cold and ff_hot. These figures come from `signoff sim signoff/majorband.toml system --corner tt,ss_cold,ff_hot --samples 0 --at offset_codes=0,14,-15,9,-10`.

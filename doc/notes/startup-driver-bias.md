@@ -18,9 +18,12 @@ No second stable state was seen. The loop always leaves saturation once the driv
 
 ## Fix
 
-The circuit is unchanged here. The bias and loop owners should take note of two things:
+The figures above are from the first-cut bias. The replica bias of the corner closure feeds vg_rf from a 205 uA quad reference and a 10 um bleed-1 slice, and the quad gate divider (vlo_cm) now carries 16 uA in place of 5 uA, so its time constant with the LO coupling capacitors fell from about 80 ns to under 30 ns. The start-up bench then reads:
 
-- The calibration must not be enabled before the common mode has settled, which is about 350 ns after the supply ramp at ss_cold. The system testbench starts from an operating point and enables at 21 ns, so it does not show this.
-- A start-up current into vg_rf, or less decoupling on it, would shorten the wait.
+| corner | vcm_error_mv | startup_settle_ns | iref_headroom_v |
+| --- | --- | --- | --- |
+| tt | 0.47 | 107 | 1.01 |
+| ss_cold | 0.10 | 122 | 0.88 |
+| ff_hot | 0.45 | 92 | 1.15 |
 
-At ss_cold, iref sits 81 mV below vdd. The bench mirror needs about 0.15 V across its copy there, so iref is below 50 uA at that corner in every testbench.
+vlo_cm is the last bias to settle within 1%, about 170 ns after the ramp at ss_cold. The calibration should therefore be enabled no earlier than 200 ns after the supply reaches its level. The figures come from `signoff sim signoff/majorband.toml startup --corner tt,ss_cold,ff_hot`.
