@@ -41,7 +41,7 @@ FIGURES = {
     "system": ["settle_margin_ns", "done_after_code_ns"],
 }
 
-ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*?) at (\S+)")
+ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
 BENCH_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
@@ -71,7 +71,7 @@ def run(corner, cores):
     for line in result.stdout.splitlines():
         match = ROW_LINE.match(line)
         if match:
-            rows[match.group(1)] = (match.group(2), match.group(3))
+            rows[match.group(1)] = (match.group(2), match.group(3).split(f" at {corner}")[0])
             continue
         match = BENCH_LINE.match(line)
         if match and match.group(1) in FIGURES and match.group(2) == corner:
