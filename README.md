@@ -13,33 +13,48 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation of the schematic with the wire estimates, made by the sign-off command's simulation of the bench named in the table. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. The corner figures come from `signoff sim signoff/majorband.toml gain s11 baseband stability trim system noise comparator --corner tt,ss_cold,ff_hot --samples 0 --out build/sim_all`, and the mismatch figures from `signoff sim signoff/majorband.toml system trim --corner tt --samples 16 --out build/sim_mc`. `make check` repeats both in its `signoff run`.
+Every figure below is a transistor-level simulation of the schematic with the wire estimates, from one `signoff run signoff/majorband.toml` on the circuits of this commit (spec in 745 s of wall time on eight cores). No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. `make check` repeats the same run.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.432 GHz | gain | at least 5 dB | 8.31 dB | 10.18 dB | 5.35 dB | met, schematic |
-| Conversion gain, 3.960 GHz | gain | at least 5 dB | 8.68 dB | 10.14 dB | 6.02 dB | met, schematic |
-| Conversion gain, 4.488 GHz | gain | at least 5 dB | 8.31 dB | 9.32 dB | 5.95 dB | met, schematic |
-| Gain spread over the bands | gain | at most 3 dB | 0.37 dB | 0.86 dB | 0.67 dB | met, schematic |
-| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -15.2 dB | -13.0 dB | -12.5 dB | met, schematic |
-| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 378 MHz | 310 MHz | 584 MHz | met, schematic |
-| Common-mode loop phase margin | stability | at least 45 deg | 55.2 deg | 68.3 deg | 64.1 deg | met, schematic |
-| Trim half-span | trim | at least 40 mV | 66.1 mV | 75.8 mV | 48.5 mV | met, schematic |
-| Offset after calibration | system | within 8 mV | -1.05 mV | -1.28 mV | -0.73 mV | met, schematic |
-| Calibration time | system | at most 100 ns | 82.0 ns | 82.0 ns | 82.0 ns | met, schematic |
-| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 8.68 dB | 10.09 dB | 6.04 dB | met, schematic |
-| Supply power (judged at tt only) | gain | at most 16 mW | 10.2 mW | 8.4 mW | 12.5 mW | met, schematic |
-| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 125 dB | 103 dB | 120 dB | met, schematic |
-| DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.3 dB | 17.2 dB | 21.4 dB | missed, schematic |
+| Conversion gain, 3.432 GHz | gain | at least 5 dB | 8.34 dB | 9.91 dB | 6.64 dB | met, schematic |
+| Conversion gain, 3.960 GHz | gain | at least 5 dB | 8.70 dB | 9.87 dB | 7.30 dB | met, schematic |
+| Conversion gain, 4.488 GHz | gain | at least 5 dB | 8.34 dB | 9.01 dB | 7.22 dB | met, schematic |
+| Gain spread over the bands | gain | at most 3 dB | 0.36 dB | 0.89 dB | 0.66 dB | met, schematic |
+| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -15.3 dB | -13.0 dB | -12.5 dB | met, schematic |
+| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 366 MHz | 327 MHz | 436 MHz | met, schematic |
+| Common-mode loop phase margin | stability | at least 45 deg | 69.5 deg | 62.9 deg | 74.5 deg | met, schematic |
+| Output common mode after a supply ramp | startup | within 50 mV | 0.48 mV | 0.10 mV | 0.45 mV | met, schematic |
+| Trim half-span | trim | at least 40 mV | 71.8 mV | 80.7 mV | 61.2 mV | met, schematic |
+| Offset after calibration | system | within 8 mV | -1.14 mV | -1.36 mV | -0.92 mV | met, schematic |
+| Calibration time | system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, schematic |
+| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 8.70 dB | 9.87 dB | 7.29 dB | met, schematic |
+| Supply power (judged at tt only) | gain | at most 16 mW | 11.3 mW | | | met, schematic |
+| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 122 dB | 126 dB | 131 dB | met, schematic |
+| DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.0 dB | 17.5 dB | 20.6 dB | missed, schematic |
 | IIP3 | model | at least -8 dBm | | | | open, no model yet |
 | Model gain less transistor gain | model | within 1 dB | | | | open, no model yet |
 
-The mismatch rows run 16 fixed-seed samples at tt. The calibration row uses the same samples as the trim coverage row.
+The mismatch rows run 16 fixed-seed samples. The calibration row uses the same samples as the trim coverage row.
 
-| Row | Bench | Limit | Worst of 16 | Range | Status |
+| Row | Bench | Limit | Worst | Range | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, every sample | system | within 8 mV | -4.42 mV (sample 8) | -4.42 to 0.91 mV | met, schematic |
-| Trim reserve beyond the untrimmed offset | trim | at least 0 mV | 45.3 mV (sample 9) | 45.3 to 70.4 mV | met, schematic |
+| Offset after calibration, every sample at tt | system | within 8 mV | -3.12 mV (sample 4) | -3.12 to 2.84 mV | met, schematic |
+| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 53.7 mV (sample 12) | 53.7 to 75.8 mV | met, schematic |
+| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -3.23 mV (ss_cold, sample 11) | -3.23 to 2.66 mV | met, schematic |
+
+The project's own rows guard the bias, the loops and the search. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | -1.54 mV worst | met, schematic |
+| Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, schematic |
+| Settling time from the last code change to the strobe | system | at least 4 ns | 4.81 ns | 5.29 ns | 4.59 ns | met, schematic |
+| iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, schematic |
+| Least saturation margin, LO running | trim | at least 50 mV | 175 mV | 67 mV | 136 mV | met, schematic |
+| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.25 mA | 0.24 mA | 0.29 mA | met, schematic |
+| Common-mode loop DC gain | stability | at least 26 dB | 30.9 dB | 31.8 dB | 29.6 dB | met, schematic |
+| Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, schematic |
 
 The trim logic has its own rows, run once because no transistor corner applies to them. The figures come from `scripts/logic_bench.sh` and `scripts/flow.sh`, which the sign-off runs as the logic and flow benches.
 
@@ -48,12 +63,14 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Failed checks of the self-checking bench | logic | 0 | 0 | met, RTL in Icarus |
 | Unknown outputs after reset | logic | 0 | 0 | met, RTL in Icarus |
 | Routing violations | flow | 0 | 0 | met, routed trim_sar |
-| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.074 ns | met, routed trim_sar |
-| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.086 ns | met, routed trim_sar |
+| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.313 ns | met, routed trim_sar |
+| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.159 ns | met, routed trim_sar |
+
+Every bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`). Every locked row is met there except the noise-figure stretch row. Three project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at the fast, 1.9 V crossings (up to 0.33 mA), one tie decision in the directed search at sf and fs, and the comparator bench at ff, 85 C, 1.9 V with high passives. The design note on corner crossings gives every figure.
 
 Every open row is listed with its reason in signoff/pending, which CI prints.
 
-The datasheet curves below were drawn by `make plots PLOT_RUN=build/sim_all/spec` from the corner run named above.
+The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majorband/spec` from the sign-off run named above.
 
 ![Conversion gain](doc/img/gain.png)
 ![S11](doc/img/s11.png)
@@ -84,7 +101,7 @@ Both commands install the Python packages of requirements.txt and build the co-s
 | rfp, rfn | in | RF input, 100 Ohm differential |
 | lop, lon | in | LO, 0.4 V peak per side from 50 Ohm |
 | bbp, bbn | out | baseband outputs, common mode vdd - 0.40 V, 0.5 pF per side |
-| iref | in | 50 uA reference current, sunk by the IP |
+| iref | in | 50 uA reference current, sunk by the IP into one diode near 0.8 V (at least 0.87 V of headroom below vdd) |
 | clk | in | 10 ns calibration clock |
 | comp | out | comparator decision, to trim_sar |
 | code[5:0] | in | trim code from trim_sar |
@@ -92,24 +109,29 @@ Both commands install the Python packages of requirements.txt and build the co-s
 
 trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through a two-flop synchroniser) and comp, and drives code[5:0] and done. A rising edge of the synchronised en starts a search. done rises with the bit-0 decision, at most 90 ns after en, and the code and done then hold, whatever en does, until the next rising edge of en or a reset.
 
+## Start-up and calibration
+
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 122 ns at every corner (startup bench) and within 111 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision.
+
 ## Benches
 
 Each bench is a plain ngspice deck under benches/ or a script under scripts/. The CPU times are for one run at tt on one thread.
 
 | Bench | What it runs | Figures | CPU at tt |
 |---|---|---|---|
-| gain | mixer_top at a fixed mid code, RF at -30 dBm 132 MHz above each band's LO, 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms, rf_quad_ratio | 20 s |
+| gain | mixer_top at a fixed mid code, the LO alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms, rf_quad_ratio | 40 s |
 | s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 2 s |
 | baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 2 s |
-| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, and a common-mode step with the LO running | phase_margin_deg, cm_overshoot_pct | 15 s |
-| trim | codes 0 and 63 with the LO running | span_mv, reserve_mv | 21 s |
-| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns | 58 s |
+| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 20 s |
+| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, bleed2_ma | 25 s |
+| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit* | 55 s |
+| startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 90 s |
 | noise | .noise with the quad held static, an estimate | nf_dsb_db | 2 s |
-| comparator | offset_lowpass, preamp and strongarm_latch with a slow differential ramp | comparator_offset_mv, hysteresis_mv | 51 s |
+| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 51 s |
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
-| flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate | route_violations, slack_slow_ns, slack_fast_ns | 4 min on two cores |
+| flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |
 
-The mismatch rows add 16 samples of the trim and system benches. No model bench exists yet.
+The mismatch rows add 16 samples of the trim bench at tt and of the system bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. `make crossings` runs every bench once at the seven corner crossings, outside CI. No model bench exists yet.
 
 ## Layout
 
