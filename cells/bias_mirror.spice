@@ -45,9 +45,11 @@ XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 p
 
 * half-circuit replica at a quarter of the core, sets the driver gate
 * The replica driver takes the replica bleed-1 current plus the quad reference, so the
-* core's quad current is four times the reference whatever bleed 1 does. Its drain sits
-* below a replica quad slice, at the core's tail voltage. A smaller replica let the
-* mismatch of its short devices move the quad current by 0.12 mA sigma.
+* core's quad current follows the reference whatever bleed 1 does. Its drain sits below
+* a replica quad slice, near the core's tail voltage without LO. The LO lifts the core's
+* tail, so the reference is set for the quad current that the core takes with the LO
+* running. A smaller replica let the mismatch of its short devices move the quad current
+* by 0.12 mA sigma.
 XRB dr vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=12.32 ps=12.32
 XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=18.48 ps=18.48
@@ -59,7 +61,7 @@ XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=
 XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=41.28 ps=46.44
 
 * quad gate common mode, 0.74 of vdd
-* 16 uA through the divider lets vlo_cm settle within about 30 ns of power-up
+* 16 uA through the divider shortens the settling of vlo_cm after power-up
 XRL1 vdd vlo_cm vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRL2 vlo_cm vss vss sky130_fd_pr__res_high_po w=0.35 l=29
 
