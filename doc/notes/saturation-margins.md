@@ -4,16 +4,17 @@ The trim and stability benches print, for each device group, the mean of |Vds| l
 
 | Device | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| driver | 404 mV | 309 mV | 510 mV |
-| bleed 1 | 814 mV | 886 mV | 729 mV |
-| bleed 2 | 190 mV | 265 mV | 136 mV |
-| DAC unit (LSB) | 159 mV | 195 mV | 119 mV |
-| cm_loop pair | 243 mV | 182 mV | 303 mV |
+| driver | 391 mV | 295 mV | 498 mV |
+| bleed 1 | 825 mV | 897 mV | 740 mV |
+| bleed 2 | 219 mV | 286 mV | 146 mV |
+| DAC unit (LSB) | 175 mV | 209 mV | 136 mV |
+| cm_loop pair, sense side | 243 mV | 182 mV | 303 mV |
+| cm_loop pair, output side | 257 mV | 185 mV | 316 mV |
 | cm_loop tail | 176 mV | 67 mV | 287 mV |
-| cm_loop mirror | 941 mV | 1089 mV | 819 mV |
+| cm_loop mirror, diode and output | 955 and 942 mV | 1093 and 1090 mV | 832 and 819 mV |
 
 The cm_loop tail is the tightest device, at ss_cold, because the sense divider must stay at 0.8 for the slow PMOS, fast NMOS crossing (see the note on cm_loop in triode at ss_cold).
 
-The quad is printed too but is left out of the least margin. Over an LO period each switch is off for part of the time and in triode near the LO peak, so its mean says little about headroom. Its mean is 695 to 780 mV at every corner and crossing.
+The quad is printed too but is left out of the least margin. Over an LO period each switch is off for part of the time and in triode near the LO peak, so its mean says little about headroom. Its mean is 692 to 702 mV at the three corners.
 
-The figures come from `signoff sim signoff/majorband.toml trim stability --corner tt,ss_cold,ff_hot --samples 0` on the corner-closure circuit.
+The figures come from the trim bench of the sign-off run that the README names (`signoff run signoff/majorband.toml`).
