@@ -171,7 +171,7 @@ the schematic.
        for extraction.
      - Serious
      - The replica bias restores the gain at ff_hot, and 667 Ohm loads give
-       the pole its margin. Both bounds hold: at least 6.64 dB and 326 MHz.
+       the pole its margin. Both bounds hold: at least 6.64 dB and 327 MHz.
      - gain and baseband benches at every corner
    * - F4
      - No bench starts from zero, so a second state of the loop or a slow
