@@ -55,6 +55,7 @@ The project's own rows guard the bias, the loops and the search. They run at tt,
 | Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.25 mA | 0.24 mA | 0.29 mA | met, schematic |
 | Common-mode loop DC gain | stability | at least 26 dB | 30.9 dB | 31.8 dB | 29.6 dB | met, schematic |
 | Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, schematic |
+| Comparator decisions resolved, 1 mV after 30 mV steps | comparator | 16 of 16 | 16 | 16 | 16 | met, schematic |
 
 The trim logic has its own rows, run once because no transistor corner applies to them. The figures come from `scripts/logic_bench.sh` and `scripts/flow.sh`, which the sign-off runs as the logic and flow benches.
 
@@ -92,7 +93,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt and build the co-simulation library of trim_sar from source first. `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt and build the co-simulation library of trim_sar from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 19 minutes on eight cores (13 minutes of it the spec rows). `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
