@@ -50,8 +50,8 @@ cbn bbn 0 0.5p
 set num_threads=1
 
 * start from every node at 0 V
-* Stop at 500 ns, half as long again as the 330 ns that ss_cold needs while
-* the driver bias charges its decoupling.
+* Stop at 500 ns, four times the 122 ns that the slowest corner needs, so that
+* a bias that comes up slowly still shows.
 echo "startup: supply ramp from 0 V"
 save v(bbp) v(bbn) v(xdut.vcm_ref) v(xdut.vb_p2) v(xdut.xpath.xbias.vb_casc) v(xdut.xpath.vb_dac) v(xdut.xpath.vg_rf) v(xdut.xpath.vlo_cm) v(iref) v(vdd)
 tran 5p 500n 0 5p uic

@@ -90,13 +90,7 @@ def search_decisions(plot, time, half, t_en, t_done):
     averaged over the eight LO periods before each edge, where the trial has
     had its longest time to settle.
     """
-    edges = []
-    t = t_en
-    while True:
-        t = crossing(time, plot["clk"].real, half, after=t)
-        if t is None or t > t_done:
-            break
-        edges.append(t)
+    edges = rising_edges(time, plot["clk"].real, half, t_en, t_done)
     if len(edges) < len(SYSTEM_CODE_BITS):
         raise measure.MeasureError(f"{len(edges)} clock edges between en and done, fewer than the code bits")
     edges = edges[-len(SYSTEM_CODE_BITS):]

@@ -9,3 +9,5 @@ The driver gate comes from a half-circuit replica at a quarter of the core. A bl
 A replica at a tenth of the core was tried first. Its 6 um driver slice and 4 um bleed-1 slice have a threshold sigma of 5 to 8 mV, which the core's transconductance turns into 0.12 mA sigma of quad current. Three of 16 mismatch samples then cut bleed 2 off with the LO running, and the common mode sat 55 mV low. At a quarter the sigma is 0.06 mA, and bleed 2 carries 0.22 to 0.39 mA over the 16 samples at tt.
 
 The figures come from `signoff sim signoff/majorband.toml trim stability --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim signoff/majorband.toml trim --corner tt --samples 16`.
+
+The first cascode-gate diode (0.5/4 at 10 uA) ran at 16 times the reference's current density and put the gate at 1.45 V, so the cascodes over the copies sat in triode (33 mV across the quad reference cascode at tt). The diode is now 1.2/4, which puts the gate at 1.09 to 1.12 V and leaves the reference device about 100 mV of saturation margin at ss_cold. The quad reference PMOS was widened from 20 um to 60 um at the same time, because at sf, -40 C and 1.7 V it left only 0.23 V at its drain.
