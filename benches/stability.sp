@@ -10,6 +10,7 @@
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
+.include benches/core_sense.spice
 
 * apply the supply and reference current
 vdd vdd 0 {vdd}
@@ -18,6 +19,13 @@ xiref iref vdd bench_iref
 xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
 + vb_p2_core vcm_ref vdd 0 mixer_path
 xcm bbp bbn vcm_loop vb_p2_amp iref vdd 0 cm_loop
+
+* copy the probed core devices from the core's ports
+xsense_driver xpath.dp xpath.gp xpath.sp 0 core_sense_driver
+xsense_bleed1 xpath.dp xpath.vb_p1 vdd vdd core_sense_bleed1
+xsense_quad bbp xpath.lop_g xpath.tp 0 core_sense_quad
+xsense_bleed2p bbp vb_p2_core vdd vdd core_sense_bleed2
+xsense_dac_unit bbn xpath.vb_dac xpath.c0 vdd core_sense_dac_unit
 
 * break the loop with Tian's voltage and current probes
 vprobe vb_p2_amp vb_p2_core dc 0 ac {inject}
@@ -79,12 +87,12 @@ set tstep = "$&tstep"
 echo "stability: transient with the LO running"
 alterparam ref_step=0.02
 reset
-save bbp bbn iref vdd xpath.tp @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id]
-save @m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vds] @m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vdsat]
+save bbp bbn iref vdd xpath.tp @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[id]
+save @m.xsense_driver.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsense_driver.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsense_quad.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsense_quad.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xcm.xi1.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xi1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcm.xi2.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xi2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xcm.xt.msky130_fd_pr__nfet_01v8[vds] @m.xcm.xt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -93,7 +101,7 @@ save @m.xcm.xm2.msky130_fd_pr__pfet_01v8[vds] @m.xcm.xm2.msky130_fd_pr__pfet_01v
 tran $tstep 70n 0 $tstep
 let t_a = 45e-9 - 40*period
 meas tran tail_lo avg v(xpath.tp) from=$&t_a to=45n
-meas tran bleed_lo avg @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] from=$&t_a to=45n
+meas tran bleed_lo avg @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[id] from=$&t_a to=45n
 meas tran iref_avg avg v(iref) from=$&t_a to=45n
 meas tran vdd_avg avg v(vdd) from=$&t_a to=45n
 let iref_headroom_v = vdd_avg - iref_avg
@@ -104,7 +112,7 @@ echo "iref_headroom_v = $&iref_headroom_v"
 * part of the time off and part in triode near the LO peak.
 set sat_names = ( sat_driver_mv sat_bleed1_mv sat_quad_mv sat_bleed2_mv sat_dac_unit_mv sat_cm_pair_sense_mv
 + sat_cm_pair_out_mv sat_cm_tail_mv sat_cm_mirror_diode_mv sat_cm_mirror_out_mv )
-set sat_paths = ( m.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8 m.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8 m.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8 m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8 m.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8 m.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xcm.xt.msky130_fd_pr__nfet_01v8 m.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xcm.xm2.msky130_fd_pr__pfet_01v8 )
+set sat_paths = ( m.xsense_driver.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8 m.xsense_quad.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8 m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8 m.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xcm.xt.msky130_fd_pr__nfet_01v8 m.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xcm.xm2.msky130_fd_pr__pfet_01v8 )
 let k = 0
 let sat_min_mv = 1e3
 foreach name $sat_names
@@ -223,7 +231,7 @@ end
 alterparam lo_shift = $shift
 reset
 op
-let bleed_static = @m.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id]
+let bleed_static = @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[id]
 let cm_static = (v(bbp) + v(bbn))/2
 set tail_static = "$&v(xpath.tp)"
 set bleed_static = "$&bleed_static"

@@ -2,6 +2,7 @@
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
+.include benches/core_sense.spice
 
 .param code_level=0
 
@@ -10,6 +11,14 @@ vdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+
+* copy the probed core devices from the core's ports
+xsense_driver xdut.xpath.dp xdut.xpath.gp xdut.xpath.sp 0 core_sense_driver
+xsense_bleed1 xdut.xpath.dp xdut.xpath.vb_p1 vdd vdd core_sense_bleed1
+xsense_quad bbp xdut.xpath.lop_g xdut.xpath.tp 0 core_sense_quad
+xsense_bleed2p bbp xdut.vb_p2 vdd vdd core_sense_bleed2
+xsense_bleed2n bbn xdut.vb_p2 vdd vdd core_sense_bleed2
+xsense_dac_unit bbn xdut.xpath.vb_dac xdut.xpath.c0 vdd core_sense_dac_unit
 
 * terminate the RF port, 100 Ohm balun
 rrfp rfp 0 50
@@ -52,12 +61,12 @@ let t_start = t_end - 40/3.96e9
 
 * run code 0
 echo "trim: code 0"
-save all @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xpath.xcore.xb4.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8[vdsat]
+save all @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[id] @m.xsense_bleed2n.xm.msky130_fd_pr__pfet_01v8[id]
+save @m.xsense_driver.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsense_driver.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsense_quad.xm.msky130_fd_pr__nfet_01v8[vds] @m.xsense_quad.xm.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8[vds] @m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -72,8 +81,8 @@ meas tran vdd_avg avg v(vdd) from=$&t_start to=$&t_end
 let iref_headroom_v = vdd_avg - iref_avg
 echo "v_iref = $&iref_avg"
 echo "iref_headroom_v = $&iref_headroom_v"
-meas tran bleed2_p avg @m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
-meas tran bleed2_n avg @m.xdut.xpath.xcore.xb4.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
+meas tran bleed2_p avg @m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
+meas tran bleed2_n avg @m.xsense_bleed2n.xm.msky130_fd_pr__pfet_01v8[id] from=$&t_start to=$&t_end
 let bleed2_ma = 500*(abs(bleed2_p) + abs(bleed2_n))
 echo "bleed2_ma = $&bleed2_ma"
 
@@ -82,7 +91,7 @@ echo "bleed2_ma = $&bleed2_ma"
 * part of the time off and part in triode near the LO peak.
 set sat_names = ( sat_driver_mv sat_bleed1_mv sat_quad_mv sat_bleed2_mv sat_dac_unit_mv sat_cm_pair_sense_mv
 + sat_cm_pair_out_mv sat_cm_tail_mv sat_cm_mirror_diode_mv sat_cm_mirror_out_mv )
-set sat_paths = ( m.xdut.xpath.xcore.xd1.msky130_fd_pr__nfet_01v8 m.xdut.xpath.xcore.xb1.msky130_fd_pr__pfet_01v8 m.xdut.xpath.xcore.xq1.msky130_fd_pr__nfet_01v8 m.xdut.xpath.xcore.xb3.msky130_fd_pr__pfet_01v8 m.xdut.xpath.xcore.xdacn.xu0.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8 )
+set sat_paths = ( m.xsense_driver.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8 m.xsense_quad.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8 m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8 )
 let k = 0
 let sat_min_mv = 1e3
 foreach name $sat_names

@@ -125,6 +125,7 @@ Each bench is a plain ngspice deck under benches/ or a script under scripts/. Th
 | baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 2 s |
 | stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 20 s |
 | trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, bleed2_ma | 25 s |
+| core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 10 s |
 | system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit* | 55 s |
 | startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 90 s |
 | noise | .noise with the quad held static, an estimate | nf_dsb_db | 2 s |
@@ -137,6 +138,8 @@ The mismatch rows add 16 samples of the trim bench at tt and of the system bench
 ## Layout
 
 mixer_core is not drawn yet, and every figure above is from its schematic. The drawn core must be held by a configuration of kind analog of its own, which requires zero DRC errors, an LVS match and the extracted simulation of the core's rows. The models configuration must then simulate that same extracted netlist, and the planted layout fault must be caught by the analog configuration. Both configurations and the layout fault stand in signoff/pending until then.
+
+The analog configuration is signoff/mixer_core.toml, and its core_trim bench wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does. The extracted core is flat and its devices are renumbered, so the trim and stability benches read the driver, bleed 1, quad, bleed 2 and DAC LSB unit through copies in benches/core_sense.spice. Each copy is driven by VCVS from the core's port voltages, so it carries the device's current and Vdsat and loads nothing.
 
 ## Layout of the repository
 

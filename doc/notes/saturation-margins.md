@@ -17,4 +17,6 @@ The cm_loop tail is the tightest device, at ss_cold, because the sense divider m
 
 The quad is printed too but is left out of the least margin. Over an LO period each switch is off for part of the time and in triode near the LO peak, so its mean says little about headroom. Its mean is 692 to 702 mV at the three corners.
 
+The core's devices are read through the sense copies of benches/core_sense.spice, which take the core's port voltages through VCVS, so the figures stay readable once the core is extracted. At tt they agree with direct probes of the core within 0.02 mV.
+
 The figures come from the trim bench of the sign-off run that the README names (`signoff run signoff/majorband.toml`).
