@@ -4,9 +4,9 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic system check test plots crossings clean
+.PHONY: all deps logic layout system check test plots crossings clean
 
-all: logic
+all: logic layout
 
 include rtl/logic.mk
 
@@ -17,6 +17,16 @@ deps:
 	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
+# draw the core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/mixer_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer_core.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	@grep "^mixer_core:" build/layout/magic.log
+
 # run the system bench at one corner
 system: deps logic
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER)
@@ -26,7 +36,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # tests, then sign-off of every configuration
-check: test logic
+check: test logic layout
 	scripts/signoff_all.sh
 
 # datasheet plots from a sign-off run

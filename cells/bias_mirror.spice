@@ -4,8 +4,8 @@
 
 * reference diode with its cascode, 5 uA per um at L = 1
 * iref sees one gate-source voltage, near 0.8 V
-XN0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XN0C iref vb_casc n0 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XN0 n0 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2
+XN0C iref vb_casc n0 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2
 
 * cascode gate, 10 uA through a long diode
 * At about seven times the reference's current density the diode puts the gate about one
@@ -19,29 +19,29 @@ XNB2 vb_casc vb_casc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 nf=1 ad=0.348 as=
 * twelve load-sized resistors carry 48 uA, 9 uA of it into the cm_loop divider
 XN1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=1 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
 XN1C vcm_ref vb_casc n1 vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.5 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.6
-XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.6
+XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.22
 
 * bleed-1 gate, 50 uA into a 1.3 um slice of bleed 1
-XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
-XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2
+XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2
 XP2 vb_p1 vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * quad current reference, 205 uA
-XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=41 l=1 nf=8 ad=5.945 as=7.431 pd=44.32 ps=55.4
-XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=41 l=0.5 nf=8 ad=5.945 as=7.431 pd=44.32 ps=55.4
-XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
-XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=66.96 ps=78.12
+XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=5.125 l=1 nf=1 ad=0.743125 as=0.928875 pd=5.54 ps=6.925 m=8
+XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=5.125 l=0.5 nf=1 ad=0.743125 as=0.928875 pd=5.54 ps=6.925 m=8
+XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12
+XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12
 
 * half-circuit replica at a quarter of the core, sets the driver gate
 * The replica driver takes the replica bleed-1 current plus the quad reference, so the
@@ -50,15 +50,15 @@ XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 p
 * tail, so the reference is set for the quad current that the core takes with the LO
 * running. A smaller replica let the mismatch of its short devices move the quad current
 * by 0.12 mA sigma.
-XRB dr vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=12.32 ps=12.32
-XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=5 ad=2.61 as=2.61 pd=18.48 ps=18.48
+XRB dr vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.464 ps=2.464 m=5
+XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2
+XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.522 as=0.522 pd=3.696 ps=3.696 m=5
 
 * DAC unit reference, 16 fingers at 32 uA
 * the LSB is near 1.8 uA, not 1.45, because quad and bleed-2 output resistance bring the load to near 540 Ohm
 XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=41.28 ps=46.44
+XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.32625 pd=2.58 ps=2.9025 m=16
 
 * quad gate common mode, 0.74 of vdd
 * 16 uA through the divider shortens the settling of vlo_cm after power-up
