@@ -1,8 +1,8 @@
 * mixer core
 
 * Every multi-finger device is written as m copies of one finger, as the
-* extracted layout gives it, because the kit's models pick their size bin
-* from the whole width when nf is above one.
+* extracted layout gives it, because the kit's models take their size bin
+* and corner shift from the whole width when nf is above one.
 
 .subckt mixer_core gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
 + c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd vss
