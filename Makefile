@@ -4,9 +4,9 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic layout system check test plots crossings clean
+.PHONY: all deps logic layout extracted layout-caps layout-png system check test plots crossings clean
 
-all: logic layout
+all: logic extracted
 
 include rtl/logic.mk
 
@@ -27,8 +27,25 @@ build/layout/mixer_core.gds: layout/mixer_core.tcl
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 	@grep "^mixer_core:" build/layout/magic.log
 
+# extract the drawn core, parallel fingers merged for simulation
+extracted: build/extracted/mixer_core_merged.spice
+
+build/extracted/mixer_core_merged.spice: build/layout/mixer_core.gds cells/mixer_core.spice cells/trim_dac.spice scripts/merge_fingers.py
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice $@
+
+# print the drawn core's wiring capacitance by net
+layout-caps: layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) scripts/layout_caps.py build/extracted/mixer_core.spice
+
+# render the drawn core for the datasheet
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/mixer_core.gds doc/img/mixer_core_layout.png
+
 # run the system bench at one corner
-system: deps logic
+system: deps logic extracted
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER)
 
 # measurement tests
@@ -36,7 +53,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # tests, then sign-off of every configuration
-check: test logic layout
+check: test logic extracted
 	scripts/signoff_all.sh
 
 # datasheet plots from a sign-off run
@@ -45,7 +62,7 @@ plots: deps
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 # every bench at the corner crossings, outside CI
-crossings: deps logic
+crossings: deps logic extracted
 	$(PYTHON) scripts/crossings.py
 
 clean:

@@ -15,22 +15,24 @@ XPB1 nb1 nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 XPB2 vb_casc nb1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNB2 vb_casc vb_casc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=4 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* common-mode reference, vdd - 0.40 V
-* twelve load-sized resistors carry 48 uA, 9 uA of it into the cm_loop divider
+* common-mode reference, vdd - 0.38 V
+* twelve resistors of 639 Ohm carry 48 uA, 9 uA of it into the cm_loop divider
+* They are 2.4 % above the 624 Ohm loads, which moves about 15 uA a side from bleed 2
+* to the loads and centres bleed 2 in its budget at the outer corners.
 XN1 n1 iref vss vss sky130_fd_pr__nfet_01v8 w=7.8 l=1 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
 XN1C vcm_ref vb_casc n1 vss sky130_fd_pr__nfet_01v8 w=7.8 l=0.5 nf=1 ad=2.262 as=2.262 pd=16.18 ps=16.18
-XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.22
-XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.22
+XRC1 vdd r1 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC2 r1 r2 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC3 r2 r3 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC4 r3 r4 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC5 r4 r5 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC6 r5 r6 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC7 r6 r7 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC8 r7 r8 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC9 r8 r9 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC10 r9 r10 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
+XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.35
 
 * bleed-1 gate, 50 uA into a 1.3 um slice of bleed 1
 XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2

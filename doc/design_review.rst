@@ -125,9 +125,12 @@ Second review
      - No planned check holds the drawn core to DRC and LVS, because the
        models configuration has no such row.
      - Serious
-     - A second configuration of kind analog for mixer_core, with DRC, LVS
-       and extracted simulation, once the core is drawn.
-     - not built yet, listed in signoff/pending
+     - A second configuration of kind analog for mixer_core (its own
+       locked row, the core_trim bench on the drawn core), with DRC in the
+       kit's KLayout deck and in Magic's full rules, LVS and extracted
+       simulation.
+     - ``signoff run signoff/mixer_core.toml``, and its layout fault
+       (core_quad_drain_swapped, caught by lvs)
 
 Review of the first cut
 -----------------------

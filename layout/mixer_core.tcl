@@ -278,8 +278,6 @@ set xwell_end $xend
 set y [expr {$ytop + 300}]
 
 # DAC switches next to the outputs, side N on the left and side P on the right
-# Side P takes its output from the top slot of the band, where side N has no
-# bus, so that its output can cross side N to the trunk.
 set dac_pitch 4400
 set xlocal(n) [expr {$x0 + $dac_pitch + 300}]
 set x0p [expr {$xlocal(n) + 6*140 + 500}]
@@ -293,7 +291,7 @@ foreach side {n p} bits {{c5 c4 c3 c2 c1 c0} {cb5 cb4 cb3 cb2 cb1 cb0}} {
         lappend units [list $kind ${side}_s$bit $out $gate]
     }
     set nets [list ${side}_s5 ${side}_s4 ${side}_s3 ${side}_s2 ${side}_s1 ${side}_s0]
-    if {$side eq "n"} {set nets [linsert $nets 0 bbn]} else {set nets [concat - $nets bbp]}
+    set nets [linsert $nets 0 $out]
     set r [row $y $xorigin($side) 400 $units $nets $bits]
     lassign $r yrow xend side_top($side) ytap
     lappend taps [list n $ytap $xend]
@@ -355,7 +353,8 @@ set x_rail_vdd [expr {$xwell_end + 400}]
 
 # global trunks on the left: name, width
 # Wide gaps keep the outputs and the driver drains apart.
-set trunks {{vb_dac 80 140} {vdd 200 140} {vss 200 300} {dp 80 300} {dn 80 400} {bbp 80 400} {bbn 80 400}}
+# The bbp trunk stands between the two DAC sides, apart from the bbn trunk.
+set trunks {{vb_dac 80 140} {vdd 200 140} {vss 200 300} {dp 80 300} {dn 80 400} {bbn 80 400}}
 set xt 400
 foreach entry $trunks {
     lassign $entry net width gap
@@ -364,6 +363,8 @@ foreach entry $trunks {
     set trunk_w($net) $width
     set xt [expr {$xt + $width/2 + $gap}]
 }
+set trunk_x(bbp) [expr {$x0p - 250}]
+set trunk_w(bbp) 80
 
 # draw the m3 buses, and join the trunked ones to their trunks
 foreach net [array names buses] {
@@ -371,12 +372,14 @@ foreach net [array names buses] {
     foreach b $buses($net) {
         lassign $b yb bx1 bx2
         set x1 [expr {$bx1 - 100}]
+        set x2 [expr {$bx2 + 100}]
         if {[info exists trunk_x($net)]} {
-            set x1 [expr {$trunk_x($net) - 40}]
+            set x1 [expr {min($x1, $trunk_x($net) - 40)}]
+            set x2 [expr {max($x2, $trunk_x($net) + 40)}]
             via3 $trunk_x($net) $yb
             lappend ys $yb
         }
-        rect m3 $x1 [expr {$yb-40}] [expr {$bx2+100}] [expr {$yb+40}]
+        rect m3 $x1 [expr {$yb-40}] $x2 [expr {$yb+40}]
     }
     set first_bus($net) [lindex $buses($net) 0]
     if {[llength $ys] > 0} {set trunk_y($net) $ys}

@@ -11,6 +11,7 @@ def main(gds, png, width=900):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
