@@ -7,6 +7,6 @@
 .subckt bench_iref out vdd
 eref_supply ref_top 0 vdd 0 1
 iset ref 0 50u
-xref ref ref ref_top ref_top sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.3625 as=0.453125 pd=3.08 ps=3.85 m=8
-xout out ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.3625 as=0.453125 pd=3.08 ps=3.85 m=8
+xref ref ref ref_top ref_top sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.3625 as=0.453125 pd=3.08 ps=3.85 m=8 mult=8
+xout out ref vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.3625 as=0.453125 pd=3.08 ps=3.85 m=8 mult=8
 .ends

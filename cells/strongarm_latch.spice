@@ -3,12 +3,12 @@
 .subckt strongarm_latch pp pn clk_b comp vdd vss
 
 * clocked tail
-xtail tail clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2
+xtail tail clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
 
 * input pair, L = 0.3 for matching, its offset is divided by the preamp gain
 * outa falls first when pp is above pn.
-xinp xa pp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4
-xinn xb pn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4
+xinp xa pp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4 mult=4
+xinn xb pn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4 mult=4
 
 * cross-coupled pair
 xna outa outb xa vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

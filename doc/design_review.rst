@@ -274,3 +274,54 @@ it did not have.
      - Minor
      - The stability bench steps 20 uA into vg_rf and reports the overshoot.
      - row ``replica_step``
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as its extracted netlist and simulated in every bench
+of the models configuration at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The extraction gives one device a finger, and the kit's models take
+       their size bin and corner threshold shift from the whole width when
+       nf is above one. At ss_cold the extracted core's drivers carried 14 %
+       less than the nf=20 schematic device, the common-mode loop railed
+       and the outputs sat 90 mV high.
+     - Serious
+     - Every multi-finger device in every block is written as m copies of
+       one finger, the form that the extraction gives, so the replicas
+       follow the core again.
+     - every extracted bench, LVS with m on both sides
+   * - D2
+     - With the switch on, each output carries the wiring of bbp, tp and
+       dp together, and the pole fell to 283 MHz at ss_cold.
+     - Serious
+     - Ten-finger units, wider bus gaps, the DAC folded next to its
+       switches, the bbp trunk apart from side N, and 624 Ohm loads.
+       The pole is 315 MHz and the worst gain 5.99 dB.
+     - rows ``baseband_pole`` and ``gain_*`` on the extracted core
+   * - D3
+     - The models configuration simulates the extracted core, so the
+       schematic fault of the trim DAC no longer reached the trim bench.
+     - Serious
+     - That fault moved to the analog configuration, where LVS catches it,
+       and a slip in the DAC reference of bias_mirror now serves the trim
+       bench.
+     - faults ``trim_dac_same_bits`` (lvs) and
+       ``dac_reference_diode_count`` (``spec:trim_span``)
+   * - D4
+     - The flat extraction has 250 transistors, and the models
+       configuration took 39 minutes.
+     - Minor
+     - The project's own netlist merges the parallel fingers of Magic's
+       extraction into m-instances and keeps every capacitor.
+     - signoff's match of that netlist against the schematic

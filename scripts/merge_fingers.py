@@ -4,6 +4,7 @@ Magic gives every finger as its own transistor. Fingers with the same
 terminals, model, width and length become one instance with m fingers, with
 each node's junction area and perimeter shared out evenly, so the netlist
 keeps every device and every capacitor and simulates several times faster.
+The kit's models scale their mismatch by mult, not by m, so both are set.
 """
 import collections
 import re
@@ -52,7 +53,7 @@ def merge(lines):
             perim_s = group["perim"][second] / count
             text.append(
                 f"XM{index} {first} {gate} {second} {bulk} {model} ad={area_d:.6g} pd={perim_d:.6g} "
-                f"as={area_s:.6g} ps={perim_s:.6g} w={width} l={length} m={count}\n"
+                f"as={area_s:.6g} ps={perim_s:.6g} w={width} l={length} m={count} mult={count}\n"
             )
             index += 1
         else:
