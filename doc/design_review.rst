@@ -325,3 +325,12 @@ of the models configuration at tt, ss_cold and ff_hot.
      - The project's own netlist merges the parallel fingers of Magic's
        extraction into m-instances and keeps every capacitor.
      - signoff's match of that netlist against the schematic
+   * - D5
+     - The kit's models scale mismatch by the instance parameter mult, not
+       by m, so each m-instance drew the mismatch of one finger. One sample
+       at ss_cold ended 8.5 mV from zero after calibration, because its
+       step from code 32 to 31 was 9 mV.
+     - Serious
+     - Every m-instance also gives mult, in the schematics and in the
+       merged extraction.
+     - rows ``offset_cal_mismatch`` and ``offset_cal_mismatch_corners``

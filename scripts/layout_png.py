@@ -6,7 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, width=900):
+def main(gds, png, width=600):
     print(f"layout_png: reading {gds}")
     view = lay.LayoutView()
     view.load_layout(gds, True)

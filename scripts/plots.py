@@ -43,7 +43,7 @@ def calibration(run):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     top.plot(time, 1e3 * plot["vout"].real, linewidth=0.6)
     top.set_ylabel("v(bbp) - v(bbn) (mV)")
-    top.set_title("Start-up trim at tt (system bench, schematic)")
+    top.set_title("Start-up trim at tt (system bench, extracted core)")
     bottom.step(time, code, where="post")
     bottom.plot(time, 63 * (plot["done"].real > 0.9), linestyle="--", label="done (high = 63)")
     bottom.set_ylabel("trim code")
@@ -62,7 +62,7 @@ def s11(run):
         axis.plot(frequency / 1e9, 20 * np.log10(np.abs(measure.reflection(plot["vport"]))), label=corner)
     axis.axvspan(3.168, 4.752, alpha=0.1)
     axis.axhline(-6, color="k", linewidth=0.6)
-    finish(figure, axis, "s11.png", "RF port match (s11 bench, schematic)", "frequency (GHz)", "S11 (dB)")
+    finish(figure, axis, "s11.png", "RF port match (s11 bench, extracted core)", "frequency (GHz)", "S11 (dB)")
 
 
 def gain(run):
@@ -74,7 +74,7 @@ def gain(run):
             values.append(post.tone_gain_db(plot["time"].real, plot["vout"].real, post.GAIN_RF_START))
         axis.plot(np.array(post.BANDS_MHZ) / 1e3, values, marker="o", label=corner)
     axis.axhline(5, color="k", linewidth=0.6)
-    finish(figure, axis, "gain.png", "Conversion gain at -30 dBm (gain bench, schematic)",
+    finish(figure, axis, "gain.png", "Conversion gain at -30 dBm (gain bench, extracted core)",
            "LO frequency (GHz), RF 132 MHz above", "conversion gain (dB)")
 
 

@@ -13,48 +13,48 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation of the schematic with the wire estimates, from one `signoff run signoff/majorband.toml` on the circuits of this commit (spec in 745 s of wall time on eight cores). No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet. `make check` repeats the same run.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit (spec in 1071 s of wall time on eight cores). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The Verilog-A model is not built yet. `make check` repeats the same run.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.432 GHz | gain | at least 5 dB | 8.34 dB | 9.91 dB | 6.64 dB | met, schematic |
-| Conversion gain, 3.960 GHz | gain | at least 5 dB | 8.70 dB | 9.87 dB | 7.30 dB | met, schematic |
-| Conversion gain, 4.488 GHz | gain | at least 5 dB | 8.34 dB | 9.01 dB | 7.22 dB | met, schematic |
-| Gain spread over the bands | gain | at most 3 dB | 0.36 dB | 0.89 dB | 0.66 dB | met, schematic |
-| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -15.3 dB | -13.0 dB | -12.5 dB | met, schematic |
-| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 366 MHz | 327 MHz | 436 MHz | met, schematic |
-| Common-mode loop phase margin | stability | at least 45 deg | 69.5 deg | 62.9 deg | 74.5 deg | met, schematic |
-| Output common mode after a supply ramp | startup | within 50 mV | 0.48 mV | 0.10 mV | 0.45 mV | met, schematic |
-| Trim half-span | trim | at least 40 mV | 71.8 mV | 80.7 mV | 61.2 mV | met, schematic |
-| Offset after calibration | system | within 8 mV | -1.14 mV | -1.36 mV | -0.92 mV | met, schematic |
-| Calibration time | system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, schematic |
-| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 8.70 dB | 9.87 dB | 7.29 dB | met, schematic |
-| Supply power (judged at tt only) | gain | at most 16 mW | 11.3 mW | | | met, schematic |
-| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 122 dB | 126 dB | 131 dB | met, schematic |
-| DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.0 dB | 17.5 dB | 20.6 dB | missed, schematic |
+| Conversion gain, 3.432 GHz | gain | at least 5 dB | 7.68 dB | 9.22 dB | 5.99 dB | met, extracted core |
+| Conversion gain, 3.960 GHz | gain | at least 5 dB | 8.07 dB | 9.28 dB | 6.65 dB | met, extracted core |
+| Conversion gain, 4.488 GHz | gain | at least 5 dB | 7.77 dB | 8.50 dB | 6.63 dB | met, extracted core |
+| Gain spread over the bands | gain | at most 3 dB | 0.39 dB | 0.78 dB | 0.66 dB | met, extracted core |
+| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -15.2 dB | -13.0 dB | -12.5 dB | met, extracted core |
+| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 349 MHz | 315 MHz | 419 MHz | met, extracted core |
+| Common-mode loop phase margin | stability | at least 45 deg | 71.4 deg | 66.0 deg | 75.7 deg | met, extracted core |
+| Output common mode after a supply ramp | startup | within 50 mV | 0.72 mV | 0.56 mV | 0.43 mV | met, extracted core |
+| Trim half-span | trim | at least 40 mV | 67.2 mV | 76.2 mV | 56.7 mV | met, extracted core |
+| Offset after calibration | system | within 8 mV | -1.53 mV | -1.78 mV | -1.23 mV | met, extracted core |
+| Calibration time | system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, extracted core |
+| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 8.07 dB | 9.27 dB | 6.65 dB | met, extracted core |
+| Supply power (judged at tt only) | gain | at most 16 mW | 11.3 mW | | | met, extracted core |
+| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 60.2 dB | 58.8 dB | 60.9 dB | met, extracted core |
+| DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.0 dB | 17.5 dB | 20.7 dB | missed, extracted core |
 | IIP3 | model | at least -8 dBm | | | | open, no model yet |
 | Model gain less transistor gain | model | within 1 dB | | | | open, no model yet |
 
 The mismatch rows run 16 fixed-seed samples. The calibration row uses the same samples as the trim coverage row.
 
-| Row | Bench | Limit | Worst | Range | Status |
-|---|---|---|---|---|---|
-| Offset after calibration, every sample at tt | system | within 8 mV | -3.12 mV (sample 4) | -3.12 to 2.84 mV | met, schematic |
-| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 53.7 mV (sample 12) | 53.7 to 75.8 mV | met, schematic |
-| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -3.23 mV (ss_cold, sample 11) | -3.23 to 2.66 mV | met, schematic |
+| Row | Bench | Limit | Range | Status |
+|---|---|---|---|---|
+| Offset after calibration, every sample at tt | system | within 8 mV | -4.65 to 2.11 mV | met, extracted core |
+| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 57.4 to 70.5 mV | met, extracted core |
+| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -5.44 to 2.03 mV | met, extracted core |
 
 The project's own rows guard the bias, the loops and the search. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | -1.54 mV worst | met, schematic |
-| Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, schematic |
-| Settling time from the last code change to the strobe | system | at least 4 ns | 4.81 ns | 5.29 ns | 4.59 ns | met, schematic |
-| iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, schematic |
-| Least saturation margin, LO running | trim | at least 50 mV | 175 mV | 67 mV | 136 mV | met, schematic |
-| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.25 mA | 0.24 mA | 0.29 mA | met, schematic |
-| Common-mode loop DC gain | stability | at least 26 dB | 30.9 dB | 31.8 dB | 29.6 dB | met, schematic |
-| Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, schematic |
+| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | -2.20 mV worst | met, extracted core |
+| Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, extracted core |
+| Settling time from the last code change to the strobe | system | at least 4 ns | 4.78 ns | 5.24 ns | 4.57 ns | met, extracted core |
+| iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, extracted core |
+| Least saturation margin, LO running | trim | at least 50 mV | 160 mV | 76 mV | 123 mV | met, extracted core |
+| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.24 mA | 0.21 mA | 0.29 mA | met, extracted core |
+| Common-mode loop DC gain | stability | at least 26 dB | 30.0 dB | 30.7 dB | 28.9 dB | met, extracted core |
+| Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, extracted core |
 | Comparator decisions resolved, 1 mV after 30 mV steps | comparator | 16 of 16 | 16 | 16 | 16 | met, schematic |
 
 The trim logic has its own rows, run once because no transistor corner applies to them. The figures come from `scripts/logic_bench.sh` and `scripts/flow.sh`, which the sign-off runs as the logic and flow benches.
@@ -66,6 +66,8 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Routing violations | flow | 0 | 0 | met, routed trim_sar |
 | Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.313 ns | met, routed trim_sar |
 | Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.159 ns | met, routed trim_sar |
+
+The schematic run before the core was drawn gave a worst gain of 6.64 dB and a pole of 327 MHz at ss_cold. The drawn core, with its loads shortened from 667 to 624 Ohm for the pole, gives 5.99 dB and 315 MHz. That gain is above the 5 dB row but under the architecture's 6.5 dB target for the worst corner. The note on margins on the extracted core gives each step.
 
 Every bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`). Every locked row is met there except the noise-figure stretch row. Three project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at the fast, 1.9 V crossings (up to 0.33 mA), one tie decision in the directed search at sf and fs, and the comparator bench at ff, 85 C, 1.9 V with high passives. The design note on corner crossings gives every figure.
 
@@ -93,7 +95,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt and build the co-simulation library of trim_sar from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 19 minutes on eight cores (13 minutes of it the spec rows). `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 19 minutes on eight cores (13 minutes of it the spec rows). `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
@@ -112,7 +114,7 @@ trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through 
 
 ## Start-up and calibration
 
-After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 122 ns at every corner (startup bench) and within 111 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision.
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 126 ns at every corner (startup bench) and within CROSSNS ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision.
 
 ## Benches
 
@@ -137,19 +139,59 @@ The mismatch rows add 16 samples of the trim bench at tt and of the system bench
 
 ## Layout
 
-mixer_core is not drawn yet, and every figure above is from its schematic. The drawn core must be held by a configuration of kind analog of its own, which requires zero DRC errors, an LVS match and the extracted simulation of the core's rows. The models configuration must then simulate that same extracted netlist, and the planted layout fault must be caught by the analog configuration. Both configurations and the layout fault stand in signoff/pending until then.
+mixer_core is drawn by layout/mixer_core.tcl, one Magic script that places the kit's own device cells and types every wire, and `make layout` builds build/layout/mixer_core.gds from it. Each row of devices carries its m1 straps, m2 stubs to a band of m3 buses above and below, and m4 trunks join the rows. From the bottom the rows are:
 
-The analog configuration is signoff/mixer_core.toml, and its core_trim bench wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does. The extracted core is flat and its devices are renumbered, so the trim and stability benches read the driver, bleed 1, quad, bleed 2 and DAC LSB unit through copies in benches/core_sense.spice. Each copy is driven by VCVS from the core's port voltages, so it carries the device's current and Vdsat and loads nothing.
+| Row | Arrangement |
+|---|---|
+| driver pair | four ten-finger units, interdigitated ABBA |
+| bleed 1 | four ten-finger units, ABBA, in its own n-well |
+| switching quad | eight two-finger units, common-centroid Q1 Q2 Q4 Q3 Q3 Q4 Q2 Q1 |
+| loads | two parallel segments a load, common-centroid between dummies (D A B B A D), the bbn segments turned over |
+| bleed 2 | four four-finger units, ABBA |
+| DAC switches | one row, side N on the left and side P on the right |
+| DAC units | four rows a side, every drain strip shared by two fingers, the upper bits spread over the rows and about the middle of each row |
+
+The coils and the MIM capacitors stay outside the core. Every port is labelled on metal in the top cell.
+
+The analog configuration, signoff/mixer_core.toml, holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, and to its own locked row on the extracted core (core_trim, which wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does). Its planted faults are a quad drain on the wrong output in the layout and side N of the DAC on the wrong bits in the schematic, and LVS catches both. `signoff run signoff/mixer_core.toml` gave:
+
+| Figure | Value |
+|---|---|
+| Verdict | SIGNOFF PASS |
+| DRC errors, KLayout deck and Magic's full rules | 0 |
+| LVS | match |
+| Area (mixer_core.area_um2) | 12195 um2 |
+| Wiring capacitance, all nets (mixer_core.wiring_fF) | 1240 fF |
+| Trim half-span on the extracted core, tt, ss_cold, ff_hot | 67.2, 76.2, 56.7 mV |
+| Faults caught | 2 of 2, both by lvs |
+
+The wiring capacitance of the nets that set the gain and the pole, from `make layout-caps`:
+
+| Net | Wiring | Schematic estimate before drawing | Largest shares |
+|---|---|---|---|
+| bbp, bbn | 37.0, 35.8 fF | 8 fF | vdd 13.6 fF, vss 6.9 fF |
+| tp, tn | 13.4, 15.2 fF | 5 fF | the quad's drain strips 5.4 fF, the LO gate buses 4.6 fF |
+| dp, dn | 30.7, 34.4 fF | 10 fF | the driver's source strips 10.1 fF, bleed 1's source strips 8.8 fF |
+| gp, gn | 12.6, 13.2 fF | none | vss 4.6 fF, dp 3.2 fF |
+| lop_g, lon_g | 11.7, 11.9 fF | 6 fF | tn 3.7 fF, vss 3.7 fF |
+
+The models configuration simulates the same extraction in every bench, with its parallel fingers merged into m-instances by scripts/merge_fingers.py (`make extracted`), which keeps every capacitor. The extracted core is flat and its devices are renumbered, so the trim and stability benches read the driver, bleed 1, quad, bleed 2 and DAC LSB unit through copies in benches/core_sense.spice. Each copy is driven by VCVS from the core's port voltages, so it carries the device's current and Vdsat and loads nothing.
+
+The picture below is made by `make layout-png` from the built layout.
+
+![Drawn mixer_core](doc/img/mixer_core_layout.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | one SPICE subcircuit per block, mixer_top joins them |
+| layout | the Magic script that draws mixer_core |
 | rtl | trim_sar and its co-simulation shell |
 | benches | ngspice decks |
 | majorband | raw reader and measurement code for the post scripts |
 | signoff | sign-off configuration, locked limits and the pending list |
 | flow | OpenROAD flow configuration for trim_sar |
+| scripts | the logic and flow benches, plots, corner crossings, the finger merge, the layout picture and its wiring capacitance |
 | tests | measurement tests, logic benches, planted faults |
 | doc | design review, design notes and datasheet plots |

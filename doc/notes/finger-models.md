@@ -16,4 +16,6 @@ At tt the two forms agree closely, which is why the difference went unseen until
 
 Every multi-finger device in every block is now written as m copies of one finger (w, l, nf = 1, m = fingers, with the junction area and perimeter of one finger), which is the form the extraction gives. The bias replicas then follow the core at every corner again. LVS merges the parallel fingers on both sides, so the drawn core still matches. After the change the tt figures of the trim and stability benches moved by less than 1 mV and 0.7 % (span 71.3 mV, bleed 2 0.254 mA), and the extracted output common mode at ss_cold agrees with the schematic within 1 mV.
 
+The kit's models scale their mismatch with the instance parameter mult (as 1/sqrt(w l mult)) and not with m, so every instance with m copies gives mult the same value. With m alone, each 32-finger DAC bit drew the mismatch of one finger. In one sample at ss_cold the step from code 32 to code 31 was then 9 mV, and the offset after calibration read -8.5 mV against the 8 mV row.
+
 The ratios come from an operating point of both forms side by side in a deck with the ss_cold header of a sign-off run. The tt figures come from `signoff sim signoff/majorband.toml trim --corner tt --samples 0` and the same for stability, and the ss_cold figures from the baseband bench on the extracted core.
