@@ -87,7 +87,7 @@ def write_table(results):
     figure_names = [f"{bench}.{name}" for bench in FIGURES for name in FIGURES[bench]]
     lines = ["<!-- Made by scripts/crossings.py (make crossings), do not edit -->", "",
              "# Figures at the corner crossings", "",
-             "Every figure is a transistor simulation of the schematic. Each crossing was run as",
+             "Every figure is a transistor simulation, with mixer_core extracted from its drawn layout and every other block as its schematic. Each crossing was run as",
              "", "```"]
     lines += [" ".join(command(corner, "N")) for corner in corners]
     lines += ["```", "", "| Crossing | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]

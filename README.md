@@ -69,7 +69,7 @@ The trim logic has its own rows, run once because no transistor corner applies t
 
 The schematic run before the core was drawn gave a worst gain of 6.64 dB and a pole of 327 MHz at ss_cold. The drawn core, with its loads shortened from 667 to 624 Ohm for the pole, gives 5.99 dB and 315 MHz. That gain is above the 5 dB row but under the architecture's 6.5 dB target for the worst corner. The note on margins on the extracted core gives each step.
 
-Every bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`). Every locked row is met there except the noise-figure stretch row. Three project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at the fast, 1.9 V crossings (up to 0.33 mA), one tie decision in the directed search at sf and fs, and the comparator bench at ff, 85 C, 1.9 V with high passives. The design note on corner crossings gives every figure.
+Every bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`), with the core extracted. Every locked row is met there except the noise-figure stretch row. Two project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at the fast, 1.9 V crossings (up to 0.335 mA) and at ss, -40 C, 1.7 V with low passives (0.175 mA), and the comparator bench at ff, 85 C, 1.9 V with high passives. The design note on corner crossings gives every figure.
 
 Every open row is listed with its reason in signoff/pending, which CI prints.
 
@@ -81,7 +81,7 @@ The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majo
 
 ## Getting started
 
-You need ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, OpenROAD-flow-scripts with $FLOW_HOME set, Yosys, Magic, Netgen, the SKY130 PDK under $PDK_ROOT, Python 3 with pip, and `signoff`. `signoff` is a required tool: it runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
+You need ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, OpenROAD-flow-scripts with $FLOW_HOME set, Yosys, Magic, Netgen, KLayout (with its Python module for the layout picture), the SKY130 PDK under $PDK_ROOT, Python 3 with pip, and `signoff`. `signoff` is a required tool: it runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
 
 Run the main job, the system bench at the typical corner, which prints the calibration time, the offset after calibration and the gain:
 
@@ -114,24 +114,24 @@ trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through 
 
 ## Start-up and calibration
 
-After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 126 ns at every corner (startup bench) and within CROSSNS ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision.
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 126 ns at every corner (startup bench) and within 113 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision at the sign-off corners, and 4.47 ns at the worst crossing.
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ or a script under scripts/. The CPU times are for one run at tt on one thread.
+Each bench is a plain ngspice deck under benches/ or a script under scripts/. The times are for one run at tt on one thread with the core extracted (`signoff sim signoff/majorband.toml BENCH --corner tt --samples 0 -j 1`), post script included.
 
-| Bench | What it runs | Figures | CPU at tt |
+| Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| gain | mixer_top at a fixed mid code, the LO alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms, rf_quad_ratio | 40 s |
-| s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 2 s |
-| baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 2 s |
-| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 20 s |
-| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, bleed2_ma | 25 s |
-| core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 10 s |
-| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit* | 55 s |
-| startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 90 s |
-| noise | .noise with the quad held static, an estimate | nf_dsb_db | 2 s |
-| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 51 s |
+| gain | mixer_top at a fixed mid code, the LO alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms, rf_quad_ratio | 46 s |
+| s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 4 s |
+| baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 4 s |
+| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 34 s |
+| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, bleed2_ma | 31 s |
+| core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 40 s, the core extracted finger by finger |
+| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit* | 6 min |
+| startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 144 s |
+| noise | .noise with the quad held static, an estimate | nf_dsb_db | 3 s |
+| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
 | flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |
 
