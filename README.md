@@ -170,8 +170,8 @@ The wiring capacitance of the nets that set the gain and the pole, from `make la
 | Net | Wiring | Schematic estimate before drawing | Largest shares |
 |---|---|---|---|
 | bbp, bbn | 37.0, 35.8 fF | 8 fF | vdd 13.6 fF, vss 6.9 fF |
-| tp, tn | 13.4, 15.2 fF | 5 fF | the quad's drain strips 5.4 fF, the LO gate buses 4.6 fF |
-| dp, dn | 30.7, 34.4 fF | 10 fF | the driver's source strips 10.1 fF, bleed 1's source strips 8.8 fF |
+| tp, tn | 13.4, 15.2 fF | 5 fF | bbp and bbn 5.4 fF, lop_g and lon_g 4.6 fF |
+| dp, dn | 30.7, 34.4 fF | 10 fF | sp 10.1 fF (the driver source strips beside each drain strip), vdd 8.8 fF |
 | gp, gn | 12.6, 13.2 fF | none | vss 4.6 fF, dp 3.2 fF |
 | lop_g, lon_g | 11.7, 11.9 fF | 6 fF | tn 3.7 fF, vss 3.7 fF |
 
