@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit (spec in 1071 s of wall time on eight cores). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The Verilog-A model is not built yet. `make check` repeats the same run.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit, as .ci/run makes it in a fresh clone (spec in 785 s of wall time on eight cores). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The Verilog-A model is not built yet. `make check` repeats the same run.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 19 minutes on eight cores (13 minutes of it the spec rows). `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 15 minutes on eight cores (13 minutes of it the spec rows of the models configuration, and under a minute the analog configuration). `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
