@@ -35,8 +35,7 @@ build/extracted/mixer_core_merged.spice: build/layout/mixer_core.gds cells/mixer
 	$(PYTHON) scripts/merge_fingers.py build/extracted/mixer_core.spice $@
 
 # print the drawn core's wiring capacitance by net
-layout-caps: layout
-	signoff extract signoff/mixer_core.toml mixer_core
+layout-caps: extracted
 	$(PYTHON) scripts/layout_caps.py build/extracted/mixer_core.spice
 
 # render the drawn core for the datasheet

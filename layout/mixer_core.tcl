@@ -100,7 +100,8 @@ proc bus {net y x1 x2} {
 # draw one row of units and its two bands of buses
 # Each unit is {shape drain source gate}, with the drain on the middle strip.
 # Switches are {shape left right gate}, both strips to the upper band.
-# Returns the top of the upper band.
+# Returns the device centre line, the row's right end, the top of the upper
+# band and the height for the row's tap.
 proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
     global shape
     set hmax 0
@@ -110,17 +111,14 @@ proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
     }
     set ndown [llength $downnets]
     set y [expr {$ybase + $ndown*$pitch_bus + $hmax + 190}]
-    foreach k [lsort -integer [lrange [list 0 1 2 3 4 5 6 7 8 9] 0 [expr {[llength $upnets]-1}]]] {
+    for {set k 0} {$k < [llength $upnets]} {incr k} {
         set yup([lindex $upnets $k]) [expr {$y + $hmax + 190 + 40 + $k*$pitch_bus}]
-        unset -nocomplain yup(-)
     }
     for {set k 0} {$k < $ndown} {incr k} {
         set ydown([lindex $downnets $k]) [expr {$y - $hmax - 190 - 40 - $k*$pitch_bus}]
     }
     set xend [expr {$x0 + $pitch*[llength $units]}]
-    foreach net $upnets {
-        if {$net ne "-"} {bus $net $yup($net) $x0 $xend}
-    }
+    foreach net $upnets {bus $net $yup($net) $x0 $xend}
     foreach net $downnets {bus $net $ydown($net) $x0 $xend}
     set i 0
     foreach unit $units {
