@@ -4,9 +4,9 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic layout extracted layout-caps layout-png system check test plots crossings clean
+.PHONY: all deps logic model records layout extracted layout-caps layout-png system check test plots crossings clean
 
-all: logic extracted
+all: logic model extracted
 
 include rtl/logic.mk
 
@@ -16,6 +16,13 @@ deps:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 	@command -v patch >/dev/null || { apt-get update -qq && apt-get install -y -qq patch; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# compile the Verilog-A model
+model: build/model/majorband_mixer.osdi
+
+build/model/majorband_mixer.osdi: model/majorband_mixer.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # draw the core in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -44,7 +51,7 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/mixer_core.gds doc/img/mixer_core_layout.png
 
 # run the system bench at one corner
-system: deps logic extracted
+system: deps logic model extracted
 	signoff sim $(SIGNOFF_CONFIG) system --corner $(CORNER)
 
 # measurement tests
@@ -52,7 +59,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # tests, then sign-off of every configuration
-check: test logic extracted
+check: test logic model extracted
 	scripts/signoff_all.sh
 
 # datasheet plots from a sign-off run
@@ -61,8 +68,18 @@ plots: deps
 	$(PYTHON) scripts/plots.py $(PLOT_RUN)
 
 # every bench at the corner crossings, outside CI
-crossings: deps logic extracted
+crossings: deps logic model extracted
 	$(PYTHON) scripts/crossings.py
+
+# long linearity, isolation and calibration records, outside CI
+records: deps logic model extracted
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim records/records.toml linearity --corner $$corner --samples 0 -j 1 --out build/records/linearity_$$corner || exit 1; \
+	done
+	signoff sim records/records.toml transistor_linearity --corner tt --samples 0 -j 1 --out build/records/transistors
+	signoff sim $(SIGNOFF_CONFIG) gain --corner tt --samples 16 -j 8 --out build/records/lo_isolation
+	signoff sim $(SIGNOFF_CONFIG) trim --corner tt --samples 16 -j 8 --out build/records/trim_samples
+	$(PYTHON) scripts/records.py collect
 
 clean:
 	rm -rf build
