@@ -334,3 +334,30 @@ of the models configuration at tt, ss_cold and ff_hot.
      - Every m-instance also gives mult, in the schematics and in the
        merged extraction.
      - rows ``offset_cal_mismatch`` and ``offset_cal_mismatch_corners``
+   * - M1
+     - The model is fitted from block runs of the same netlist that the
+       transistor comparison simulates, so a close agreement could hide a
+       model that only repeats the gain bench.
+     - Serious
+     - The fit takes the RF current from an .ac and a two-tone run with the
+       quad tails held, and the conversion from tones of current injected
+       into the tails with the LO running. The comparison runs the whole
+       circuit with RF and LO together and is not a fit input.
+     - row ``model_agreement`` (at most 0.25 dB over the corners)
+   * - M2
+     - A cubic fitted to the driver alone would miss the quad, whose
+       third-order term dominates at this bias.
+     - Serious
+     - The quad's term comes from the injected two-tone run, and both
+       terms are added in magnitude. The model reads 4.4 dBm at tt against
+       5.0 dBm from a two-tone run of the whole circuit.
+     - row ``iip3``, the linearity record of ``make records``
+   * - M3
+     - The model holds the quad tails still. When the driver nears triode,
+       the tail swing at twice the LO mixes its RF current and the model no
+       longer follows the transistors.
+     - Minor
+     - No fix in the model, because the design keeps the driver saturated.
+       The agreement row catches the case.
+     - fault ``vlo_cm_divider_half`` (``spec:model_agreement``, 3.06 dB at
+       ss_cold)

@@ -144,8 +144,12 @@ def sample_figures(folder, bench, names):
     for entry in sorted(os.listdir(base)) if os.path.isdir(base) else []:
         if not entry.startswith("tt_sample_"):
             continue
-        with open(os.path.join(base, entry, "run.log")) as handle:
-            text = handle.read()
+        text = ""
+        for log in ("run.log", "post.log"):
+            path = os.path.join(base, entry, log)
+            if os.path.exists(path):
+                with open(path) as handle:
+                    text += handle.read()
         values = {}
         for name in names:
             match = re.search(rf"^{name} = (\S+)", text, re.M)

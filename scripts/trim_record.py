@@ -197,9 +197,8 @@ def summarise(residual_mv, done_ns, limit_mv=LIMIT_MV):
 # ngspice runs
 
 def check_builds():
-    for tool in ("ngspice",):
-        if shutil.which(tool) is None:
-            raise RecordError(f"{tool} is missing")
+    if shutil.which("ngspice") is None:
+        raise RecordError("ngspice is missing")
     for built, sources, target in ((OSDI, [MODEL_SOURCE], "model"), (LOGIC, LOGIC_SOURCES, "logic")):
         if not os.path.exists(built):
             raise RecordError(f"{built} is missing, run make {target}")
@@ -384,7 +383,7 @@ def main():
 
     # fail on a search that did not start from the MSB trial or did not finish
     if wrong_start:
-        sys.exit(f"trim record: {wrong_start} draws did not start from the MSB trial, so the trim logic kept state between draws")
+        sys.exit(f"trim record: {wrong_start} draws did not start from the MSB trial")
     if figures["unfinished_draws"]:
         sys.exit(f"trim record: {figures['unfinished_draws']} draws never raised done")
 

@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit, as .ci/run makes it in a fresh clone (spec in 785 s of wall time on eight cores). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The Verilog-A model is not built yet. `make check` repeats the same run.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit, as .ci/run makes it in a fresh clone. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The two model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ Every figure below is a transistor-level simulation from one `signoff run signof
 | Supply power (judged at tt only) | gain | at most 16 mW | 11.3 mW | | | met, extracted core |
 | LO-to-baseband isolation (stretch) | gain | at least 40 dB | 60.2 dB | 58.8 dB | 60.9 dB | met, extracted core |
 | DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.0 dB | 17.5 dB | 20.7 dB | missed, extracted core |
-| IIP3 | model | at least -8 dBm | | | | open, no model yet |
-| Model gain less transistor gain | model | within 1 dB | | | | open, no model yet |
+| IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | 4.37 dBm | 2.78 dBm | 5.01 dBm | met, model fitted on the extracted core |
+| Model gain less transistor gain, 3.960 GHz | model | within 1 dB | 0.05 dB | 0.25 dB | -0.08 dB | met, model and extracted core |
 
 The mismatch rows run 16 fixed-seed samples. The calibration row uses the same samples as the trim coverage row.
 
@@ -135,7 +135,7 @@ Each bench is a plain ngspice deck under benches/ or a script under scripts/. Th
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
 | flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |
 
-The mismatch rows add 16 samples of the trim bench at tt and of the system bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. `make crossings` runs every bench once at the seven corner crossings, outside CI. No model bench exists yet.
+The mismatch rows add 16 samples of the trim bench at tt and of the system bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. `make crossings` runs every bench once at the seven corner crossings, outside CI. The model bench runs its own block decks, three at a time, and takes about a minute of wall time a corner.
 
 ## Layout
 
@@ -181,6 +181,26 @@ The picture below is made by `make layout-png` from the built layout.
 
 ![Drawn mixer_core](doc/img/mixer_core_layout.png)
 
+## Model
+
+model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`). The RF input x passes a cubic a1·x + a3·x³, held at its peak beyond the point where its slope reaches zero, and is multiplied by the LO normalised to its nominal 0.8 V differential peak. The product and the offset pass one output pole. The offset is v_os0 plus one step for each code bit, so the DAC's departure from binary weights is kept. a1 and a3 are given at the three band centres and interpolated in the LO frequency.
+
+The model bench (scripts/model_bench.py) fits the model at each corner from block simulations of its own (benches/model):
+
+| Deck | What it gives |
+|---|---|
+| offset | offset at codes 0, 1, 2, 4, 8, 16, 32 and 63 with the LO running, output common mode, quad tail voltages |
+| rf | RF current per side into the held quad tails from an .ac at the band centres, and its third-order term from two tones at -20 dBm |
+| quad | conversion from two tones of tail current (80 uA each) to the output, with the LO running, and its third-order term |
+| baseband | output pole and load resistance with the quad switched |
+| gain | the whole circuit at 3.960 GHz, RF at -30 dBm, for the comparison only |
+
+The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), and the lower resistor of the quad gate common-mode divider at half its length (caught by model_agreement, see the design note on model agreement). The model is then run with two tones at -30, -25 and -20 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm. The bench prints the fitted card, iip3_dbm and gain_delta_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
+
+## Records
+
+`make records` runs, outside CI, the sweeps too long for it. They are committed in records/ with the generator scripts/records.py, and records/README.md names the runs.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -191,6 +211,8 @@ The picture below is made by `make layout-png` from the built layout.
 | benches | ngspice decks |
 | majorband | raw reader and measurement code for the post scripts |
 | signoff | sign-off configuration, locked limits and the pending list |
+| model | Verilog-A model of the mixer |
+| records | long records and their configuration (`make records`) |
 | flow | OpenROAD flow configuration for trim_sar |
 | scripts | the logic and flow benches, plots, corner crossings, the finger merge, the layout picture and its wiring capacitance |
 | tests | measurement tests, logic benches, planted faults |

@@ -1,0 +1,15 @@
+# Model agreement with the driver near triode
+
+## Failure
+
+The first circuit faults tried for the model bench did not move a model row past its limit. With the degeneration coils at 0.13 nH the model's IIP3 fell from 4.4 to 3.2 dBm, and with the gate termination ten times too long it fell to 1.3 dBm. A quarter of the quad reference current gave 2.2 dBm. In every case the model followed the transistors within 0.1 dB, because the gate termination sets the driver's transconductance and the replica bias holds the quad current.
+
+The lower resistor of the quad gate common-mode divider at half its length did move a row. vlo_cm falls to 0.59 of vdd, the quad tails sit near 0.3 V (0.17 V at ss_cold), and the model's gain exceeded the transistors' by 1.05 dB at tt and 3.06 dB at ss_cold (0.11 dB at ff_hot).
+
+## Cause
+
+The model bench takes the RF current with the quad tails held at their average with the LO running. In the whole circuit the tails also swing at twice the LO. A saturated driver ignores that swing, but a driver near triode is modulated by it, and the modulated RF current reaches the same IF through the quad.
+
+## Fix
+
+None in the model, because the design keeps the driver saturated at every corner (saturation margin at least 76 mV). The case stands as the fault vlo_cm_divider_half, which model_agreement catches.
