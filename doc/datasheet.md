@@ -34,7 +34,7 @@ Hold rst_n low until the supply and iref have settled, then release it. Run the 
 
 ## Electrical characteristics
 
-Every transistor figure comes from one `signoff run signoff/majorband.toml` of commit d1c4e93, as .ci/run makes it in a fresh clone. mixer_core is simulated as the extraction of its drawn layout and every other block as its schematic. Model figures come from the Verilog-A model, which the model bench fits in the same run at each corner from block simulations of the extracted core.
+Every transistor figure comes from one `signoff run signoff/majorband.toml` on the circuits of this release, as .ci/run makes it in a fresh clone. mixer_core is simulated as the extraction of its drawn layout and every other block as its schematic. Model figures come from the Verilog-A model, which the model bench fits in the same run at each corner from block simulations of the extracted core.
 
 | Parameter | Source | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
