@@ -1,6 +1,6 @@
 # Records
 
-These files are written by `make records` through scripts/records.py, outside CI, and are committed as generated. Every transistor run simulates mixer_core as the extraction of its drawn layout. The runs behind the committed files were made on commit d1c4e93 with `make records`.
+These files are written by `make records` through scripts/records.py, outside CI, and are committed as generated. Every transistor run simulates mixer_core as the extraction of its drawn layout. The committed files come from the work tree of commit d1c4e93, where the commands of `make records` were run one by one (the isolation samples with -j 2).
 
 | File | Contents | Run |
 |---|---|---|
