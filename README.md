@@ -95,7 +95,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 15 minutes on eight cores (13 minutes of it the spec rows of the models configuration, and under a minute the analog configuration). `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 22 minutes on eight cores (19 minutes of it the spec rows of the models configuration, and about a minute the analog configuration). `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
