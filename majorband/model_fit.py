@@ -34,17 +34,12 @@ def offset_stop():
 
 def code_pwl(bit, vdd, edge=100e-12):
     """PWL points of one code bit over the offset run."""
-    points = []
-    level = 0.0
-    for index, code in enumerate(OFFSET_CODES):
-        target = vdd if code >> bit & 1 else 0.0
-        start = OFFSET_SETTLE + index * OFFSET_WINDOW if index else 0.0
-        if index == 0:
-            points.append((0.0, target))
-        elif target != level:
-            points.append((start, level))
-            points.append((start + edge, target))
-        level = target
+    levels = [vdd if code >> bit & 1 else 0.0 for code in OFFSET_CODES]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = OFFSET_SETTLE + index * OFFSET_WINDOW
+            points += [(start, levels[index - 1]), (start + edge, levels[index])]
     return points
 
 

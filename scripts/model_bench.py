@@ -47,7 +47,7 @@ def core_netlist(netlist):
     return "extracted" if re.search(r"^\* mixer_core, extracted", text, re.M) else "schematic"
 
 
-def write_deck(folder, name, fields):
+def write_deck(folder, name, fields, out=None):
     with open(os.path.join(DECKS, name)) as handle:
         text = handle.read()
     for key, value in fields.items():
@@ -55,7 +55,7 @@ def write_deck(folder, name, fields):
     left = re.findall(r"@[A-Z_]+@", text)
     if left:
         sys.exit(f"model bench: {name} keeps placeholders {sorted(set(left))}")
-    path = os.path.join(folder, name)
+    path = os.path.join(folder, out or name)
     with open(path, "w") as handle:
         handle.write(text)
     return path
@@ -112,9 +112,8 @@ def transistor_runs(folder, header, netlist, vdd, bands):
         offset_deck = write_deck(folder, "offset.sp", dict(common, CODE_SOURCES=code_sources(vdd), STOP=f"{model_fit.offset_stop():.6g}"))
         jobs = {"offset": pool.submit(run_deck, folder, offset_deck, ["offset.raw"])}
         for band in bands:
-            deck = write_deck(folder, "quad.sp", dict(common, BANDS=band, TONE_AMP=f"{QUAD_TONE_AMPS:.6g}"))
-            os.replace(deck, os.path.join(folder, f"quad_{band}.sp"))
-            jobs[f"quad_{band}"] = pool.submit(run_deck, folder, os.path.join(folder, f"quad_{band}.sp"), [f"quad_{band}.raw"])
+            deck = write_deck(folder, "quad.sp", dict(common, BANDS=band, TONE_AMP=f"{QUAD_TONE_AMPS:.6g}"), f"quad_{band}.sp")
+            jobs[f"quad_{band}"] = pool.submit(run_deck, folder, deck, [f"quad_{band}.raw"])
         gain_deck = write_deck(folder, "gain.sp", common)
         jobs["gain"] = pool.submit(run_deck, folder, gain_deck, ["gain.raw"])
         baseband_deck = write_deck(folder, "baseband.sp", common)

@@ -51,9 +51,8 @@ def transistor_linearity(env, core, corner):
     for name, power, second in runs:
         deck = model_bench.write_deck(folder, "two_tone.sp", {
             "HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
-            "TONE_EMF": f"{model_bench.amplitude(power):.9g}", "SECOND": second, "RAW": name + ".raw"})
-        os.replace(deck, os.path.join(folder, name + ".sp"))
-        decks.append(os.path.join(folder, name + ".sp"))
+            "TONE_EMF": f"{model_bench.amplitude(power):.9g}", "SECOND": second, "RAW": name + ".raw"}, name + ".sp")
+        decks.append(deck)
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         jobs = [pool.submit(model_bench.run_deck, folder, deck, [run[0] + ".raw"]) for deck, run in zip(decks, runs)]
         for job in jobs:
