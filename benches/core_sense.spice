@@ -10,7 +10,7 @@ edrain drain 0 d 0 1
 egate gate 0 g 0 1
 esource source 0 s 0 1
 ebulk bulk 0 b 0 1
-xm drain gate source bulk sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.435 as=0.4785 pd=3.29 ps=3.619 m=20 mult=20
+xm drain gate source bulk sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=16 mult=16
 .ends
 
 * bleed 1, XB1 or XB2
@@ -19,7 +19,7 @@ edrain drain 0 d 0 1
 egate gate 0 g 0 1
 esource source 0 s 0 1
 ebulk bulk 0 b 0 1
-xm drain gate source bulk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=20 mult=20
+xm drain gate source bulk sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=8 mult=8
 .ends
 
 * quad switch, XQ1 to XQ4
@@ -28,7 +28,7 @@ edrain drain 0 d 0 1
 egate gate 0 g 0 1
 esource source 0 s 0 1
 ebulk bulk 0 b 0 1
-xm drain gate source bulk sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 m=4 mult=4
+xm drain gate source bulk sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.87 pd=4.29 ps=6.435 m=6 mult=6
 .ends
 
 * bleed 2, XB3 or XB4

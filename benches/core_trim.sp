@@ -18,10 +18,10 @@ xiref iref vdd bench_iref
 * wire the analog blocks as mixer_path and mixer_top do
 xbias iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vdd 0 bias_mirror
 xmatch rfp rfn gp gn sp sn vg_rf 0 rf_match
-xcoils dp dn tp tn tail_coils
+xcoils dp dn tp tn 0 tail_coils
 xlo lop lon lop_g lon_g vlo_cm 0 lo_coupling
 xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
-+ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd 0 mixer_core
++ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd 0 mixer_core
 xcm bbp bbn vcm_ref vb_p2 iref vdd 0 cm_loop
 
 * mixer_top's wire estimates on these nets
@@ -71,6 +71,11 @@ rcb3 cb3_s cb3 50
 rcb2 cb2_s cb2 50
 rcb1 cb1_s cb1 50
 rcb0 cb0_s cb0 50
+
+* hold the half-LSB units at half = 0
+rch ch 0 50
+vcbh cbh_s 0 {vdd}
+rcbh cbh_s cbh 50
 
 * load the outputs
 cbp bbp 0 0.5p

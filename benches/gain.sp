@@ -10,6 +10,7 @@ majorband-mixer conversion gain bench
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
+.include benches/core_sense.spice
 
 * supply and bias
 vvdd vdd 0 {vdd}
@@ -47,7 +48,11 @@ rcode0 code0_s code0 50
 cloadp bbp 0 0.5p
 cloadn bbn 0 0.5p
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
+xsense_driver xdut.xpath.dp xdut.xpath.gp xdut.xpath.sp 0 core_sense_driver
 
 .control
 * quad current per side at the operating point
@@ -62,6 +67,8 @@ echo "iref_headroom_v = $&iref_headroom_v"
 
 * RF current into the quad tail at the band centres
 * The ac EMF is 1 V differential, so 0.25 V is available per side.
+let gm_driver_ms = 1000*@m.xsense_driver.xm.msky130_fd_pr__nfet_01v8[gm]
+set gm_driver_ms = "$&gm_driver_ms"
 ac lin 3 3.432g 4.488g
 let gm_avail_ms = 1000*mag(l.xdut.xpath.xcoils.lp#branch)/0.25
 let gm_avail_3432_ms = gm_avail_ms[0]
@@ -69,9 +76,25 @@ let gm_avail_3960_ms = gm_avail_ms[1]
 let gm_avail_4488_ms = gm_avail_ms[2]
 print gm_avail_3432_ms gm_avail_3960_ms gm_avail_4488_ms
 
+* driver transconductance from the available amplitude
+let gate_gain = mag(v(xdut.xpath.gp) - v(xdut.xpath.sp))/0.25
+let gm_drive_ms = $gm_driver_ms*gate_gain
+let gm_drive_3432_ms = gm_drive_ms[0]
+let gm_drive_4488_ms = gm_drive_ms[2]
+print gm_drive_3432_ms gm_drive_4488_ms
+
+* up-tilt of the tail network alone, quad-tail current over driver gate voltage
+let tail_transfer = mag(l.xdut.xpath.xcoils.lp#branch)/mag(v(xdut.xpath.gp) - v(xdut.xpath.sp))
+let rf_tilt_db = 20*log10(tail_transfer[2]/tail_transfer[0])
+print rf_tilt_db
+
 * RF current at -15 dBm (39.8 mV available per side) against the quad current
 let rf_quad_ratio = vecmax(gm_avail_ms)*39.8e-3/$quad_ma
 print rf_quad_ratio
+
+* RF current per side at -20 dBm a tone (22.4 mV available per side), 3.432 GHz
+let rf_quad_ratio_3432 = gm_avail_3432_ms*22.4e-3/$quad_ma
+print rf_quad_ratio_3432
 
 save v(bbp) v(bbn) v(lop) v(lon) i(vvdd)
 foreach band 3432 3960 4488

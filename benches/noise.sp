@@ -8,7 +8,10 @@
 vdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * RF port, one floating source with 50 Ohm per side
 * The port resistors are set noiseless and their noise is added at 290 K below.

@@ -16,13 +16,16 @@
 vdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
+xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half
 + vb_p2_core vcm_ref vdd 0 mixer_path
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 xcm bbp bbn vcm_loop vb_p2_amp iref vdd 0 cm_loop
 
 * copy the probed core devices from the core's ports
 xsense_driver xpath.dp xpath.gp xpath.sp 0 core_sense_driver
-xsense_bleed1 xpath.dp xpath.vb_p1 vdd vdd core_sense_bleed1
+xsense_bleed1 xpath.dp xpath.vb_p1 xpath.xcore.b1p vdd core_sense_bleed1
 xsense_quad bbp xpath.lop_g xpath.tp 0 core_sense_quad
 xsense_bleed2p bbp vb_p2_core vdd vdd core_sense_bleed2
 xsense_dac_unit bbn xpath.vb_dac xpath.c0 vdd core_sense_dac_unit

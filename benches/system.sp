@@ -70,7 +70,10 @@ roffset_off offset_g vdd {offset_codes != 0 ? 1e12 : 1m}
 cloadp bbp 0 0.5p
 cloadn bbn 0 0.5p
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 .control
 save v(iref) v(vdd) v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)

@@ -10,11 +10,14 @@
 vdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * copy the probed core devices from the core's ports
 xsense_driver xdut.xpath.dp xdut.xpath.gp xdut.xpath.sp 0 core_sense_driver
-xsense_bleed1 xdut.xpath.dp xdut.xpath.vb_p1 vdd vdd core_sense_bleed1
+xsense_bleed1 xdut.xpath.dp xdut.xpath.vb_p1 xdut.xpath.xcore.b1p vdd core_sense_bleed1
 xsense_quad bbp xdut.xpath.lop_g xdut.xpath.tp 0 core_sense_quad
 xsense_bleed2p bbp xdut.vb_p2 vdd vdd core_sense_bleed2
 xsense_bleed2n bbn xdut.vb_p2 vdd vdd core_sense_bleed2

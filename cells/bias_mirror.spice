@@ -35,13 +35,15 @@ XRC11 r10 r11 vss sky130_fd_pr__res_high_po w=2.85 l=4.35
 XRC12 r11 vcm_ref vss sky130_fd_pr__res_high_po w=2.85 l=4.35
 
 * bleed-1 gate, 50 uA into a 1.3 um slice of bleed 1
+* Its degeneration is the core's scaled by the width ratio, in the same resistor width.
 XN2 n2 iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2 mult=2
 XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2 mult=2
-XP2 vb_p1 vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XP2 vb_p1 vb_p1 s2 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XRP2 vdd s2 vss sky130_fd_pr__res_high_po w=2.85 l=27
 
-* quad current reference, 205 uA
-XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=5.125 l=1 nf=1 ad=0.743125 as=0.928875 pd=5.54 ps=6.925 m=8 mult=8
-XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=5.125 l=0.5 nf=1 ad=0.743125 as=0.928875 pd=5.54 ps=6.925 m=8 mult=8
+* quad current reference, 260 uA
+XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 nf=1 ad=0.754 as=0.9425 pd=5.59 ps=6.99 m=10 mult=10
+XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=1 ad=0.754 as=0.9425 pd=5.59 ps=6.99 m=10 mult=10
 XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12 mult=12
 XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12 mult=12
 
@@ -52,14 +54,15 @@ XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.84583
 * tail, so the reference is set for the quad current that the core takes with the LO
 * running. A smaller replica let the mismatch of its short devices move the quad current
 * by 0.12 mA sigma.
-XRB dr vb_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.464 ps=2.464 m=5 mult=5
-XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=2 mult=2
-XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.522 as=0.522 pd=3.696 ps=3.696 m=5 mult=5
+XRB dr vb_p1 rb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=2 mult=2
+XRRB vdd rb vss sky130_fd_pr__res_high_po w=2.85 l=8.8
+XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=3 mult=3
+XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=4 mult=4
 
-* DAC unit reference, 16 fingers at 32 uA
-* the LSB is near 1.8 uA, not 1.45, because quad and bleed-2 output resistance bring the load to near 540 Ohm
-XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
-XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+* DAC unit reference, 16 fingers at 37.5 uA
+* An LSB near 2.3 uA keeps the half-span above 50 mV with the 460 Ohm loads at ff_hot.
+XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.32625 pd=2.58 ps=2.9025 m=16 mult=16
 
 * quad gate common mode, 0.74 of vdd

@@ -19,8 +19,8 @@ XRR4 refd vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 * input pair, sense on the mirror diode side
 * wide for weak inversion, so that the tail stays in saturation at ss and -40 C
 * output common mode up raises vb_p2, which cuts bleed 2
-XI1 mir cms tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=1.16 as=2.32 pd=9.29 ps=18.58 m=2 mult=2
-XI2 vb_p2 refs tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=1.16 as=2.32 pd=9.29 ps=18.58 m=2 mult=2
+XI1 mir cms tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=1.16 as=2.32 pd=9.29 ps=18.58 m=4 mult=4
+XI2 vb_p2 refs tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=1.16 as=2.32 pd=9.29 ps=18.58 m=4 mult=4
 
 * tail, 40 uA mirrored from the reference diode
 * Without LO, bleed 2 can be cut off (ss_cold), so the loop may start saturated. 40 uA

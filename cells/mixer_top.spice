@@ -1,13 +1,13 @@
 * majorband-mixer top level
 
-.subckt mixer_top rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd vss
-xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
+.subckt mixer_top rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd vss
+xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half
 + vb_p2 vcm_ref vdd vss mixer_path
 xcm bbp bbn vcm_ref vb_p2 iref vdd vss cm_loop
 .ends
 
 * The stability bench breaks the common-mode loop between these two levels.
-.subckt mixer_path rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0
+.subckt mixer_path rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half
 + vb_p2 vcm_ref vdd vss
 
 * bias
@@ -15,14 +15,14 @@ xbias iref vg_rf vb_p1 vb_dac vlo_cm vcm_ref vdd vss bias_mirror
 
 * RF input and tail coils
 xmatch rfp rfn gp gn sp sn vg_rf vss rf_match
-xcoils dp dn tp tn tail_coils
+xcoils dp dn tp tn vss tail_coils
 
 * LO coupling
 xlo lop lon lop_g lon_g vlo_cm vss lo_coupling
 
 * mixer core
 xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
-+ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd vss mixer_core
++ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd vss mixer_core
 
 * offset comparator
 xlp bbp bbn fp fn vss offset_lowpass
@@ -36,12 +36,14 @@ xbuf3 code3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_1
 xbuf2 code2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_1
 xbuf1 code1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_1
 xbuf0 code0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_1
+xbufh half vss vss vdd vdd ch sky130_fd_sc_hd__buf_1
 xinv5 code5 vss vss vdd vdd cb5 sky130_fd_sc_hd__inv_1
 xinv4 code4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
 xinv3 code3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_1
 xinv2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_1
 xinv1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_1
 xinv0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
+xinvh half vss vss vdd vdd cbh sky130_fd_sc_hd__inv_1
 
 * strobe after the falling clock edge
 * Four kit delay buffers give the trim DAC at least 4 ns from the last code

@@ -1,16 +1,19 @@
-* Quad tail coils
+* Quad tail network
 
-* 3.3 nH per side, as the switching-pair coil of the source paper (section 3.4). It resonates
-* with the quad-side tail capacitance well above the band, so it lifts the RF current toward
-* 4.488 GHz and keeps the driver and bleed-1 drain capacitance off the quad tail.
+* A coil per side, as the switching-pair coil of the source paper (section 3.4), with a MIM
+* at the driver drain. The coil resonates with the drain-side capacitance near 6 GHz, so the
+* RF current reaching the quad rises toward 4.488 GHz, and the driver and bleed-1 drain
+* capacitance stay off the quad tail.
 
-.subckt tail_coils dp dn tp tn
+.subckt tail_coils dp dn tp tn vss
 
 * positive side, Q = 10 at 3.96 GHz
-lp dp lp_r 3.3n
-rp lp_r tp 8.21
+lp dp lp_r 7.5n
+rp lp_r tp 18.6
+xcp dp vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * negative side
-ln dn ln_r 3.3n
-rn ln_r tn 8.21
+ln dn ln_r 7.5n
+rn ln_r tn 18.6
+xcn dn vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 .ends

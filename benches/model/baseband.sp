@@ -12,7 +12,10 @@ majorband-mixer model fit, baseband output impedance and pole
 vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * terminate the RF port, 100 Ohm balun
 rrfp rfp 0 50

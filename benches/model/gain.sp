@@ -14,7 +14,10 @@ majorband-mixer model check, transistor gain at 3.960 GHz
 vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * RF balun, 50 Ohm per side
 vrfp rfp_s 0 sin(0 {rf_emf} 4.092g {rf_start} 0 0)

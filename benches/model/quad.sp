@@ -16,7 +16,10 @@ majorband-mixer model fit, conversion from quad tail current
 vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * inject the tail current tones, opposite on the two sides
 i1p 0 xdut.xpath.tp sin(0 {tone_amp} {(flo_mhz+132)*1e6} {tone_start} 0 0)

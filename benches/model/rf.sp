@@ -15,7 +15,10 @@ majorband-mixer model fit, RF transconductance and third-order term
 vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * hold the quad tails
 vtp xdut.xpath.tp 0 dc @VTP@

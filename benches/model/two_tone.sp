@@ -17,7 +17,10 @@ majorband-mixer two-tone run on transistors
 vvdd vdd 0 {vdd}
 xiref iref vdd bench_iref
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 * RF balun, two tones, 50 Ohm per side
 vrf1p rfp_s rfp_t sin(0 {tone_emf} 4.092g {tone_start} 0 0)
