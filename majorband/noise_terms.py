@@ -10,6 +10,7 @@ from . import measure, raw
 
 BANDS_MHZ = (3432, 3960, 4488)
 PHASES = 16
+IF_HZ = 132e6
 BOLTZMANN = 1.380649e-23
 SOURCE_KELVIN = 290.0
 SOURCE_OHMS = 100.0
@@ -314,6 +315,12 @@ def worst_band(result):
 
 # bench post script
 
+def check_frequencies(plot, wanted):
+    frequency = np.asarray(plot["frequency"].real)
+    if frequency.shape != (len(wanted),) or not np.allclose(frequency, wanted, rtol=1e-6):
+        raise measure.MeasureError(f"plot {plot.name!r} holds {frequency} Hz, not {wanted} Hz")
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
@@ -325,8 +332,7 @@ def main():
 
     print("noise_terms: RF-side noise with the quad switched", flush=True)
     rf_plot = raw.last(os.path.join(folder, "rf_noise.raw"))
-    if len(rf_plot["frequency"].real) != len(BANDS_MHZ):
-        raise measure.MeasureError("rf_noise.raw does not hold the three band centres")
+    check_frequencies(rf_plot, [1e6 * band for band in BANDS_MHZ])
     rf_power, _ = group_power(rf_plot, devices)
     rf_gain = np.abs(rf_plot["onoise_spectrum"].real) / np.abs(rf_plot["inoise_spectrum"].real)
 
@@ -334,6 +340,7 @@ def main():
     if_powers, currents, impedances, poly = [], [], [], {}
     for phase in range(PHASES):
         plot = raw.last(os.path.join(folder, f"if_noise_{phase}.raw"))
+        check_frequencies(plot, [IF_HZ])
         power, by_device = group_power(plot, devices)
         if_powers.append(power)
         for path, value in by_device.items():

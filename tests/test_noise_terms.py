@@ -163,3 +163,10 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(raw.RawError):
         noise_terms.main()
+
+
+def test_wrong_frequency_fails():
+    plot = noise_plot({"r.xdut.xpath.xmatch.r1p": 4e-9})
+    noise_terms.check_frequencies(plot, [132e6])
+    with pytest.raises(measure.MeasureError):
+        noise_terms.check_frequencies(plot, [3.432e9, 3.96e9, 4.488e9])
