@@ -7,6 +7,7 @@ majorband-mixer conversion gain bench
 .param flo_mhz=3432
 .param rf_emf=14.142m
 .param rf_start=30.303n
+.param lo_amp=0.4
 
 .include cells/mixer_top.spice
 .include benches/bench_iref.spice
@@ -21,9 +22,9 @@ vrfn rfn_s 0 dc 0 ac 0.5 180 sin(0 {rf_emf} {(flo_mhz+132)*1e6} {rf_start} 0 180
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* LO, 0.4 V peak per side through 50 Ohm
-vlop lop_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 0)
-vlon lon_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 180)
+* LO, lo_amp peak per side through 50 Ohm
+vlop lop_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 0)
+vlon lon_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 180)
 rlop lop_s lop 50
 rlon lon_s lon 50
 

@@ -82,24 +82,43 @@ def spread_db(gains):
     return max(values) - min(values)
 
 
+def two_tone_levels(time, values, f_tone1, f_tone2, start, stop):
+    """Peak amplitudes of the two fundamentals and of the IM3 products below and above them.
+
+    The tones may be given in either order; both lists run from low to high frequency.
+    """
+    if f_tone1 == f_tone2:
+        raise MeasureError("the two tones coincide")
+    low, high = sorted((f_tone1, f_tone2))
+    fundamentals = [abs(tone(time, values, f, start, stop)) for f in (low, high)]
+    products = [abs(tone(time, values, f, start, stop)) for f in (2 * low - high, 2 * high - low)]
+    return fundamentals, products
+
+
+def iip3_from_levels(fundamentals, products, power_dbm):
+    """Input IP3 in dBm from the output levels of the two fundamentals and the two IM3 products."""
+    if min(fundamentals) <= 0 or min(products) <= 0:
+        raise MeasureError("a tone is missing")
+    if max(products) >= min(fundamentals):
+        raise MeasureError("IM3 exceeds a fundamental: the tones are swapped or the output is compressed")
+    fund_db = 20 * math.log10(np.mean(fundamentals))
+    im3_db = 20 * math.log10(np.mean(products))
+    return power_dbm + (fund_db - im3_db) / 2
+
+
 def iip3_dbm(time, values, f_tone1, f_tone2, start, stop, power_dbm):
     """Input IP3 from the two fundamentals and the two IM3 products at the output.
 
     f_tone1 and f_tone2 are the output frequencies of the fundamentals
     (132 and 165 MHz here), power_dbm the input power of each tone.
     """
-    if f_tone1 == f_tone2:
-        raise MeasureError("the two tones coincide")
-    low, high = sorted((f_tone1, f_tone2))
-    fundamental = [abs(tone(time, values, f, start, stop)) for f in (low, high)]
-    im3 = [abs(tone(time, values, f, start, stop)) for f in (2 * low - high, 2 * high - low)]
-    if min(fundamental) <= 0 or min(im3) <= 0:
-        raise MeasureError("a tone is missing")
-    if max(im3) >= min(fundamental):
-        raise MeasureError("IM3 exceeds a fundamental: the tones are swapped or the output is compressed")
-    fund_db = 20 * math.log10(np.mean(fundamental))
-    im3_db = 20 * math.log10(np.mean(im3))
-    return power_dbm + (fund_db - im3_db) / 2
+    return iip3_from_levels(*two_tone_levels(time, values, f_tone1, f_tone2, start, stop), power_dbm)
+
+
+def swing(time, values, start, stop):
+    """Largest excursion of a waveform from its own mean over a window."""
+    _, samples = _resample(time, values, start, stop)
+    return float(np.max(np.abs(samples - mean(time, values, start, stop))))
 
 
 def reflection(vport, emf=1.0):

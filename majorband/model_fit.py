@@ -12,6 +12,11 @@ TONE1_MHZ = 132
 TONE2_MHZ = 165
 TONE_PERIOD = 1 / 33e6
 
+# differential LO peak at the nominal drive, and the range of the fitted switching voltage
+LO_NOMINAL = 0.8
+V_SW_FLOOR = 0.01
+V_SW_CEILING = 100.0
+
 # offset run: the codes in order, their window length and the LO settling before the first
 OFFSET_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 OFFSET_SETTLE = 40e-9
@@ -52,8 +57,7 @@ def two_tone(time, values, f_low, f_high, start, stop):
     """Mean amplitude of the two fundamentals and of the two IM3 products."""
     if f_low >= f_high:
         raise measure.MeasureError("the two tones are not in increasing order")
-    fundamentals = [abs(measure.tone(time, values, f, start, stop)) for f in (f_low, f_high)]
-    products = [abs(measure.tone(time, values, f, start, stop)) for f in (2 * f_low - f_high, 2 * f_high - f_low)]
+    fundamentals, products = measure.two_tone_levels(time, values, f_low, f_high, start, stop)
     if min(fundamentals) <= 0:
         raise measure.MeasureError("a fundamental is missing")
     if max(products) >= min(fundamentals):
@@ -104,6 +108,46 @@ def conversion(g1, g3, z0, c3):
     a1 = g1 * z0
     a3 = -z0 * (abs(g3) + abs(c3) * g1 ** 3)
     return a1, a3
+
+
+def tanh_fundamental(drive, points=64):
+    """Fundamental amplitude of tanh(drive*cos), by the model's own midpoint rule."""
+    theta = np.pi * (np.arange(points) + 0.5) / points
+    return float(2 * np.sum(np.tanh(drive * np.cos(theta)) * np.cos(theta)) / points)
+
+
+def lo_conversion(amplitude, v_sw, v_lo=LO_NOMINAL):
+    """The model's conversion at an LO amplitude, relative to that at v_lo."""
+    return tanh_fundamental(amplitude / v_sw) / tanh_fundamental(v_lo / v_sw)
+
+
+def switching_voltage(ratio, amplitude, v_lo=LO_NOMINAL):
+    """v_sw for which the model's conversion at amplitude over that at v_lo is ratio.
+
+    Amplitudes are the differential LO peaks. A linear product gives the
+    amplitude ratio and a hard switch gives one, so a ratio outside that range
+    cannot be fitted. A quad whose conversion does not fall with the LO is
+    held at V_SW_FLOOR, which is a hard switch for the model.
+    """
+    if not 0 < amplitude < v_lo:
+        raise measure.MeasureError(f"the second LO amplitude {amplitude} V must lie below the nominal {v_lo} V")
+    if not math.isfinite(ratio) or ratio <= amplitude / v_lo:
+        raise measure.MeasureError(f"conversion ratio {ratio:.4g} at {amplitude} V is not above the linear {amplitude / v_lo:.4g}")
+    if ratio >= lo_conversion(amplitude, V_SW_FLOOR, v_lo):
+        return V_SW_FLOOR
+
+    if ratio <= lo_conversion(amplitude, V_SW_CEILING, v_lo):
+        raise measure.MeasureError(f"conversion ratio {ratio:.6g} needs v_sw above {V_SW_CEILING} V")
+
+    # bisect on log v_sw, where the ratio falls monotonically
+    low, high = math.log(V_SW_FLOOR), math.log(V_SW_CEILING)
+    for _ in range(80):
+        middle = (low + high) / 2
+        if lo_conversion(amplitude, math.exp(middle), v_lo) > ratio:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
 
 
 def iip3_from_terms(a1, a3, resistance=100.0):

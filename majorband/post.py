@@ -1,4 +1,4 @@
-"""Post-processing of the gain, s11 and system benches.
+"""Post-processing of the gain, s11, two-tone and system benches.
 
 Run as `python3 -m majorband.post BENCH` from the project root; the bench's
 raw files are read from $SIGNOFF_DIR (or the current folder) and each figure
@@ -29,6 +29,13 @@ LO_PERIOD = 1 / 3.96e9
 
 # gain bench timing, as placed in benches/gain.sp
 GAIN_RF_START = 4 * IF_PERIOD
+
+# two-tone bench tones and timing, as placed in benches/two_tone.sp
+TWO_TONE_HZ = (132e6, 165e6)
+TWO_TONE_DBM = -25.0
+TWO_TONE_PERIOD = 1 / 33e6
+TWO_TONE_START = TWO_TONE_PERIOD
+TWO_TONE_WINDOW = (TWO_TONE_START + TWO_TONE_PERIOD / 2, TWO_TONE_START + 3 * TWO_TONE_PERIOD / 2)
 
 
 def say(name, value):
@@ -198,6 +205,27 @@ def post_s11():
     say("s11_max_db", measure.s11_db(plot["frequency"].real, plot["vport"]))
 
 
+def post_two_tone():
+    plot = raw.last(os.path.join(folder(), "two_tone.raw"))
+    time = plot["time"].real
+    vout = plot["vout"].real
+
+    # tone levels and IIP3
+    fundamentals, products = measure.two_tone_levels(time, vout, *TWO_TONE_HZ, *TWO_TONE_WINDOW)
+    low, high = TWO_TONE_HZ
+    for frequency, level in zip((low, high), fundamentals):
+        say(f"fundamental_{frequency / 1e6:.0f}_mv", 1e3 * level)
+    for frequency, level in zip((2 * low - high, 2 * high - low), products):
+        say(f"im3_{frequency / 1e6:.0f}_uv", 1e6 * level)
+    say("iip3_transistors_dbm", measure.iip3_from_levels(fundamentals, products, TWO_TONE_DBM))
+
+    # output swing per side about its own mean
+    swings = [measure.swing(time, plot[side].real, *TWO_TONE_WINDOW) for side in ("vbbp", "vbbn")]
+    say("swing_bbp_mv", 1e3 * swings[0])
+    say("swing_bbn_mv", 1e3 * swings[1])
+    say("swing_per_side_mv", 1e3 * max(swings))
+
+
 def post_system():
     plot = raw.last(os.path.join(folder(), "system.raw"))
     time = plot["time"].real
@@ -270,7 +298,7 @@ def post_system():
 
 
 def main(argv):
-    benches = {"gain": post_gain, "s11": post_s11, "system": post_system}
+    benches = {"gain": post_gain, "s11": post_s11, "two_tone": post_two_tone, "system": post_system}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m majorband.post {'|'.join(benches)}", file=sys.stderr)
         return 2

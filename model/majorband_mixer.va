@@ -26,6 +26,7 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
     // ports and output
     parameter real r_in = 100.0 from (0:inf);
     parameter real v_lo = 0.8 from (0:inf);
+    parameter real v_sw = 10.0 from (0:inf);
     parameter real f_pole = 350e6 from (0:inf);
     parameter real v_cm = 1.42;
 
@@ -40,13 +41,30 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
     parameter real v_th = 0.9;
     parameter real v_edge = 0.05 from (0:inf);
 
-    real w_low, w_mid, w_high, a1, a3, x, x_peak, rf, lo, code_offset;
+    real w_low, w_mid, w_high, a1, a3, x, x_peak, rf, lo, lo_norm, code_offset;
 
     analog function real bit_level;
         input v, threshold, width;
         real v, threshold, width;
         begin
             bit_level = 0.5 * (1 + tanh((v - threshold) / width));
+        end
+    endfunction
+
+    // Take the fundamental of tanh(drive*cos) by a 64-point midpoint rule over
+    // half a period, the rule that majorband/model_fit.py fits v_sw with.
+    analog function real tanh_fundamental;
+        input drive;
+        real drive;
+        integer k;
+        real theta, total;
+        begin
+            total = 0;
+            for (k = 0; k < 64; k = k + 1) begin
+                theta = `M_PI * (k + 0.5) / 64;
+                total = total + tanh(drive * cos(theta)) * cos(theta);
+            end
+            tanh_fundamental = 2 * total / 64;
         end
     endfunction
 
@@ -73,8 +91,11 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
         end
         rf = a1 * x + a3 * x * x * x;
 
-        // multiply by the LO, normalised to its nominal peak
-        lo = V(lop, lon) / v_lo;
+        // The quad limits the LO with a switching voltage v_sw. The LO's
+        // fundamental is normalised to one at the nominal peak v_lo, so the
+        // fitted conversion holds there, and a large v_sw gives a plain product.
+        lo_norm = tanh_fundamental(v_lo / v_sw);
+        lo = tanh(V(lop, lon) / v_sw) / lo_norm;
 
         // offset against the trim code
         code_offset = v_os0

@@ -24,7 +24,13 @@ RF_TONE_DBM = -20.0
 # model two-tone levels per tone, and the single tone of the gain check
 MODEL_TONE_DBM = (-30.0, -25.0, -20.0)
 GAIN_DBM = -30.0
-MODEL_TIMESTEP = "2p"
+# The limiting LO switches in about 20 ps, and a 2 ps step moved the model's
+# gain by 0.01 dB and an IM3 slope by 0.02.
+MODEL_TIMESTEP = "1p"
+# LO peak per side: nominal, and the second drive of the switching fit and its agreement check
+LO_AMP = 0.4
+LO_SECOND = 0.3
+SECOND_TAG = f"lo{round(1000 * LO_SECOND)}"
 
 
 def say(name, value):
@@ -112,9 +118,10 @@ def transistor_runs(folder, header, netlist, vdd, bands):
         offset_deck = write_deck(folder, "offset.sp", dict(common, CODE_SOURCES=code_sources(vdd), STOP=f"{model_fit.offset_stop():.6g}"))
         jobs = {"offset": pool.submit(run_deck, folder, offset_deck, ["offset.raw"])}
         for band in bands:
-            deck = write_deck(folder, "quad.sp", dict(common, BANDS=band, TONE_AMP=f"{QUAD_TONE_AMPS:.6g}"), f"quad_{band}.sp")
+            deck = write_deck(folder, "quad.sp", dict(common, BANDS=band, TONE_AMP=f"{QUAD_TONE_AMPS:.6g}", LO_AMP=LO_AMP, NAME="quad"),
+                              f"quad_{band}.sp")
             jobs[f"quad_{band}"] = pool.submit(run_deck, folder, deck, [f"quad_{band}.raw"])
-        gain_deck = write_deck(folder, "gain.sp", common)
+        gain_deck = write_deck(folder, "gain.sp", dict(common, LO_AMP=LO_AMP, NAME="gain"))
         jobs["gain"] = pool.submit(run_deck, folder, gain_deck, ["gain.raw"])
         baseband_deck = write_deck(folder, "baseband.sp", common)
         jobs["baseband"] = pool.submit(run_deck, folder, baseband_deck, [])
@@ -128,6 +135,13 @@ def transistor_runs(folder, header, netlist, vdd, bands):
         rf_deck = write_deck(folder, "rf.sp", dict(common, VTP=f"{tails[0]:.6g}", VTN=f"{tails[1]:.6g}",
                                                  TONE_EMF=f"{amplitude(RF_TONE_DBM):.9g}", BANDS=" ".join(map(str, bands))))
         jobs["rf"] = pool.submit(run_deck, folder, rf_deck, [f"rf_{band}.raw" for band in bands])
+
+        # Queue the second LO drive behind the RF path, which sets the wall time.
+        deck = write_deck(folder, "quad.sp", dict(common, BANDS=3960, TONE_AMP=f"{QUAD_TONE_AMPS:.6g}", LO_AMP=LO_SECOND,
+                                                  NAME=f"quad_{SECOND_TAG}"), f"quad_{SECOND_TAG}_3960.sp")
+        jobs[f"quad_{SECOND_TAG}"] = pool.submit(run_deck, folder, deck, [f"quad_{SECOND_TAG}_3960.raw"])
+        deck = write_deck(folder, "gain.sp", dict(common, LO_AMP=LO_SECOND, NAME=f"gain_{SECOND_TAG}"), f"gain_{SECOND_TAG}.sp")
+        jobs[f"gain_{SECOND_TAG}"] = pool.submit(run_deck, folder, deck, [f"gain_{SECOND_TAG}.raw"])
         for key, job in jobs.items():
             results[key] = job.result()
     return results, tails
@@ -147,6 +161,7 @@ def fit(folder, logs, vdd, bands):
     # RF path and quad at each band
     start, stop = 10e-9, 10e-9 + model_fit.TONE_PERIOD
     quad_window = (2 * model_fit.TONE_PERIOD, 3 * model_fit.TONE_PERIOD)
+    conversions = {}
     for band in bands:
         key = model_fit.BAND_KEYS[band]
         g1_ac = echoed(logs["rf"], f"g1_{band}")
@@ -155,6 +170,7 @@ def fit(folder, logs, vdd, bands):
         plot = raw.last(os.path.join(folder, f"quad_{band}.raw"))
         z0, c3 = model_fit.quad_terms(plot["time"].real, plot["vout"].real, QUAD_TONE_AMPS, f_pole, *quad_window)
         a1, a3 = model_fit.conversion(g1_ac, g3, z0, c3)
+        conversions[band] = z0
         # a hard-switched quad gives 2/pi of the tail current to each side's load
         efficiency = z0 / (4 / math.pi * r_side)
         say(f"model_g1_{band}_ms", 1e3 * g1_ac)
@@ -168,6 +184,18 @@ def fit(folder, logs, vdd, bands):
         say(f"model_iip3_terms_{band}_dbm", model_fit.iip3_from_terms(a1, a3))
         params[f"a1_{key}"] = a1
         params[f"a3_{key}"] = a3
+
+    # switching voltage from the quad at the second LO drive, 3.960 GHz
+    plot = raw.last(os.path.join(folder, f"quad_{SECOND_TAG}_3960.raw"))
+    z0_second, _ = model_fit.quad_terms(plot["time"].real, plot["vout"].real, QUAD_TONE_AMPS, f_pole, *quad_window)
+    ratio = z0_second / conversions[3960]
+    v_sw = model_fit.switching_voltage(ratio, 2 * LO_SECOND, 2 * LO_AMP)
+    say(f"model_z0_{SECOND_TAG}_3960_ohm", z0_second)
+    say("model_quad_lo_ratio_db", 20 * math.log10(ratio))
+    say("model_v_sw", v_sw)
+    if v_sw == model_fit.V_SW_FLOOR:
+        print("model bench: the quad's conversion does not fall with the LO, so v_sw is held at its floor", flush=True)
+    params["v_sw"] = v_sw
 
     # bands left out take the 3.960 GHz terms
     for band in model_fit.BANDS_MHZ:
@@ -187,29 +215,32 @@ def fit(folder, logs, vdd, bands):
     v_cm = measure.mean(time, plot["vcm"].real, start, stop)
     say("model_v_cm", v_cm)
     say("model_superposition_error_mv", 1e3 * error)
-    params.update(v_lo=0.8, f_pole=f_pole, v_cm=v_cm, v_os0=base, v_th=vdd / 2)
+    params.update(v_lo=2 * LO_AMP, f_pole=f_pole, v_cm=v_cm, v_os0=base, v_th=vdd / 2)
     for bit, value in enumerate(steps):
         params[f"step{bit}"] = value
     return params
 
 
 def tone_runs(bands, powers):
-    """Two-tone runs at each band and power, and the one-tone gain run at 3.960 GHz."""
+    """Two-tone runs at each band and power, and the one-tone gain runs at 3.960 GHz at both LO drives."""
     runs = [(f"tones_{band}_{int(round(-power))}", band, power, 1) for band in bands for power in powers]
     runs.append(("gain_model", 3960, GAIN_DBM, 0))
+    runs.append((f"gain_model_{SECOND_TAG}", 3960, GAIN_DBM, 0, LO_SECOND))
     return runs
 
 
 def model_runs(folder, card, vdd, runs):
-    """Run the model, one transient for each (name, band, power per tone, second tone on)."""
+    """Run the model, one transient for each (name, band, power per tone, second tone on[, LO peak per side])."""
     params_file = os.path.join(folder, "model_params.spice")
     with open(params_file, "w") as handle:
         handle.write("* model parameters fitted by scripts/model_bench.py\n")
         handle.write(f".param vdd={vdd}\n")
         handle.write(card)
     lines = []
-    for name, band, power, second in runs:
-        lines.append(f"alterparam flo_mhz={band}\nalterparam tone_emf={amplitude(power):.9g}\nalterparam second={second}\nreset\n"
+    for name, band, power, second, *drive in runs:
+        lo_amp = drive[0] if drive else LO_AMP
+        lines.append(f"alterparam flo_mhz={band}\nalterparam tone_emf={amplitude(power):.9g}\nalterparam second={second}\n"
+                     f"alterparam lo_amp={lo_amp:.6g}\nreset\n"
                      f"tran {MODEL_TIMESTEP} {2 * model_fit.TONE_PERIOD:.9g} 0 {MODEL_TIMESTEP}\n"
                      f"let vout = v(bbp) - v(bbn)\nwrite {name}.raw vout")
     deck = write_deck(folder, "tones.sp", {"PARAMS": params_file, "OSDI": OSDI, "RUNS": "\n".join(lines)})
@@ -289,16 +320,18 @@ def main():
         if band == 3960:
             say("iip3_dbm", values[0])
 
-    # set the model's gain against the transistors
-    plot = raw.last(os.path.join(folder, "gain_model.raw"))
-    model_gain = measure.gain_db(abs(measure.tone(plot["time"].real, plot["vout"].real, post.IF_HZ, model_fit.TONE_PERIOD,
-                                                  2 * model_fit.TONE_PERIOD)), GAIN_DBM)
-    plot = raw.last(os.path.join(folder, "gain.raw"))
-    transistor_gain = post.tone_gain_db(plot["time"].real, plot["vout"].real, post.GAIN_RF_START)
-    say("model_gain_3960_db", model_gain)
-    say("transistor_gain_3960_db", transistor_gain)
-    print(f"gain_delta_db is the model's gain less the {core} core's transistor gain:", flush=True)
-    say("gain_delta_db", model_gain - transistor_gain)
+    # set the model's gain against the transistors at both LO drives
+    for label, drive in (("", LO_AMP), (f"_{SECOND_TAG}", LO_SECOND)):
+        plot = raw.last(os.path.join(folder, f"gain_model{label}.raw"))
+        model_gain = measure.gain_db(abs(measure.tone(plot["time"].real, plot["vout"].real, post.IF_HZ, model_fit.TONE_PERIOD,
+                                                      2 * model_fit.TONE_PERIOD)), GAIN_DBM)
+        plot = raw.last(os.path.join(folder, f"gain{label}.raw"))
+        transistor_gain = post.tone_gain_db(plot["time"].real, plot["vout"].real, post.GAIN_RF_START)
+        say(f"model_gain_3960{label}_db", model_gain)
+        say(f"transistor_gain_3960{label}_db", transistor_gain)
+        print(f"gain_delta{label}_db is the model's gain less the {core} core's transistor gain, LO {drive} V peak per side:",
+              flush=True)
+        say(f"gain_delta{label}_db", model_gain - transistor_gain)
 
 
 if __name__ == "__main__":

@@ -164,3 +164,85 @@ write tones.raw vout
     assert fundamental / emf == pytest.approx(expected, rel=0.005)
     offset = measure.mean(time, vout, PERIOD, 2 * PERIOD)
     assert offset == pytest.approx(-0.06 + 0.064, abs=1e-4)
+
+
+def test_tanh_fundamental_limits():
+    print("tanh fundamental: linear, square-wave and integrated values")
+    from scipy.integrate import quad
+
+    assert model_fit.tanh_fundamental(0.01) == pytest.approx(0.01, rel=1e-4)
+    assert model_fit.tanh_fundamental(1000.0) == pytest.approx(4 / math.pi, rel=1e-3)
+    for drive in (0.5, 2.0, 5.0):
+        exact = 2 / math.pi * quad(lambda theta: math.tanh(drive * math.cos(theta)) * math.cos(theta), 0, math.pi)[0]
+        assert model_fit.tanh_fundamental(drive) == pytest.approx(exact, rel=1e-6)
+
+
+def test_switching_voltage_round_trip():
+    print("switching voltage: fitted back from the ratio it gives")
+    for v_sw in (0.05, 0.2, 0.5, 2.0):
+        ratio = model_fit.lo_conversion(0.6, v_sw)
+        assert model_fit.switching_voltage(ratio, 0.6) == pytest.approx(v_sw, rel=1e-6)
+    assert model_fit.lo_conversion(0.8, 0.2) == pytest.approx(1.0)
+
+    # a conversion that falls more with the LO is a softer switch
+    soft = model_fit.switching_voltage(10 ** (-1.0 / 20), 0.6)
+    hard = model_fit.switching_voltage(10 ** (-0.2 / 20), 0.6)
+    assert soft > 2 * hard
+
+
+def test_switching_voltage_limits():
+    print("switching voltage: ratios outside the tanh law")
+    assert model_fit.switching_voltage(1.01, 0.6) == model_fit.V_SW_FLOOR
+    for ratio in (0.75, 0.7, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            model_fit.switching_voltage(ratio, 0.6)
+    with pytest.raises(measure.MeasureError):
+        model_fit.switching_voltage(0.9, 0.8)
+
+
+def test_model_lo_law(tmp_path):
+    print("Verilog-A model: conversion at 0.4 and 0.3 V of LO against the tanh law")
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is missing"
+    osdi = tmp_path / "majorband_mixer.osdi"
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "majorband_mixer.va"), "-o", str(osdi)], check=True)
+    a1, f_pole, v_sw = 3.0, 350e6, 0.2
+    card = model_fit.model_card("majorband", {"a1_mid": a1, "a3_mid": -1e-3, "f_pole": f_pole, "v_sw": v_sw})
+    emf = measure.available_amplitude(-30.0)
+    runs = "\n".join(f"alterparam lo_amp={amp}\nreset\ntran 1p {2 * PERIOD} 0 1p\nlet vout = v(bbp) - v(bbn)\nwrite lo_{name}.raw vout"
+                     for name, amp in (("nominal", 0.4), ("low", 0.3)))
+    deck = tmp_path / "lo.sp"
+    deck.write_text(f"""model LO law test
+.param lo_amp=0.4
+{card}
+vrfp rfp_s 0 sin(0 {emf} 4.092g 0 0 0)
+vrfn rfn_s 0 sin(0 {emf} 4.092g 0 0 180)
+rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
+vlop lop_s 0 sin(0 {{lo_amp}} 3.96g 0 0 0)
+vlon lon_s 0 sin(0 {{lo_amp}} 3.96g 0 0 180)
+rlop lop_s lop 50
+rlon lon_s lon 50
+vd5 d5 0 1.8
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
+.control
+pre_osdi {osdi}
+set num_threads=1
+{runs}
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "lo.sp"], cwd=tmp_path, check=True, capture_output=True)
+    levels = {}
+    for name in ("nominal", "low"):
+        plot = raw.last(tmp_path / f"lo_{name}.raw")
+        levels[name] = abs(measure.tone(plot["time"].real, plot["vout"].real, 132e6, PERIOD, 2 * PERIOD))
+    assert levels["nominal"] / emf == pytest.approx(a1 * model_fit.pole_gain(132e6, f_pole), rel=0.002)
+    assert levels["low"] / levels["nominal"] == pytest.approx(model_fit.lo_conversion(0.6, v_sw), rel=0.002)
+    # a plain product would lose a quarter of the conversion
+    assert levels["low"] / levels["nominal"] > 0.95

@@ -9,6 +9,7 @@ majorband-mixer model check, transistor gain at 3.960 GHz
 
 .param rf_emf=14.142m
 .param rf_start=30.303n
+.param lo_amp=@LO_AMP@
 
 * apply the supply and reference current
 vvdd vdd 0 {vdd}
@@ -22,9 +23,9 @@ vrfn rfn_s 0 sin(0 {rf_emf} 4.092g {rf_start} 0 180)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* drive the LO, 0.4 V peak per side through 50 Ohm
-vlop lop_s 0 sin(0 0.4 3.96g 0 0 0)
-vlon lon_s 0 sin(0 0.4 3.96g 0 0 180)
+* drive the LO, lo_amp peak per side through 50 Ohm
+vlop lop_s 0 sin(0 {lo_amp} 3.96g 0 0 0)
+vlon lon_s 0 sin(0 {lo_amp} 3.96g 0 0 180)
 rlop lop_s lop 50
 rlon lon_s lon 50
 
@@ -53,7 +54,7 @@ set num_threads=1
 save v(bbp) v(bbn)
 tran 5p 60.61n 0 5p
 let vout = v(bbp) - v(bbn)
-write gain.raw vout
-echo "transistor gain run done"
+write @NAME@.raw vout
+echo "transistor gain run @NAME@ done"
 .endc
 .end

@@ -11,6 +11,7 @@ majorband-mixer model fit, conversion from quad tail current
 .param flo_mhz=3960
 .param tone_amp=@TONE_AMP@
 .param tone_start=30.303n
+.param lo_amp=@LO_AMP@
 
 * apply the supply and reference current
 vvdd vdd 0 {vdd}
@@ -28,9 +29,9 @@ i2n 0 xdut.xpath.tn sin(0 {tone_amp} {(flo_mhz+165)*1e6} {tone_start} 0 180)
 rrfp rfp 0 50
 rrfn rfn 0 50
 
-* drive the LO, 0.4 V peak per side through 50 Ohm
-vlop lop_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 0)
-vlon lon_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 180)
+* drive the LO, lo_amp peak per side through 50 Ohm
+vlop lop_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 0)
+vlon lon_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 180)
 rlop lop_s lop 50
 rlon lon_s lon 50
 
@@ -62,8 +63,8 @@ foreach band @BANDS@
   reset
   tran 5p 90.91n 0 5p
   let vout = v(bbp) - v(bbn)
-  write quad_{$band}.raw vout
-  echo "quad band $band done"
+  write @NAME@_{$band}.raw vout
+  echo "@NAME@ band $band done"
 end
 .endc
 .end

@@ -4,6 +4,7 @@ majorband-mixer model run, two tones and one tone
 .param flo_mhz=3960
 .param tone_emf=14.142m
 .param second=1
+.param lo_amp=0.4
 .include @PARAMS@
 
 * RF balun, tones 132 and 165 MHz above the LO, 50 Ohm per side
@@ -14,9 +15,9 @@ vrf2n rfn_t 0 sin(0 {second*tone_emf} {(flo_mhz+165)*1e6} 0 0 180)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
-* drive the LO, 0.4 V peak per side through 50 Ohm
-vlop lop_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 0)
-vlon lon_s 0 sin(0 0.4 {flo_mhz*1e6} 0 0 180)
+* drive the LO, lo_amp peak per side through 50 Ohm
+vlop lop_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 0)
+vlon lon_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 180)
 rlop lop_s lop 50
 rlon lon_s lon 50
 
