@@ -37,7 +37,7 @@ edrain drain 0 d 0 1
 egate gate 0 g 0 1
 esource source 0 s 0 1
 ebulk bulk 0 b 0 1
-xm drain gate source bulk sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=8 mult=8
+xm drain gate source bulk sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=12 mult=12
 .ends
 
 * DAC LSB unit XU0 with its switch XS0
@@ -48,6 +48,6 @@ eout out_copy 0 out 0 1
 ebias bias 0 vb_dac 0 1
 ebit bit 0 d0 0 1
 esupply supply 0 vdd 0 1
-xm s0 bias supply supply sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm s0 bias supply supply sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 xs out_copy bit s0 supply sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -10,7 +10,7 @@ xiref iref vdd bench_iref
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
 
 * half-LSB trim bit held low through 50 Ohm
-rhalf half 0 50
+rhalf half 0 50 noisy=0
 
 * RF port, one floating source with 50 Ohm per side
 * The port resistors are noiseless because the post script adds the source noise at 290 K.

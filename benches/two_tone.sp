@@ -53,7 +53,10 @@ rcode0 code0_s code0 50
 cloadp bbp 0 0.5p
 cloadn bbn 0 0.5p
 
-xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 vdd 0 mixer_top
+xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
+
+* half-LSB trim bit held low through 50 Ohm
+rhalf half 0 50
 
 .control
 save v(bbp) v(bbn)

@@ -59,11 +59,11 @@ XRRB vdd rb vss sky130_fd_pr__res_high_po w=2.85 l=8.8
 XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 m=3 mult=3
 XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=4 mult=4
 
-* DAC unit reference, 16 fingers at 37.5 uA
+* DAC unit reference, 16 fingers of 4/1 at 37.5 uA
 * An LSB near 2.3 uA keeps the half-span above 50 mV with the 460 Ohm loads at ff_hot.
 XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.32625 pd=2.58 ps=2.9025 m=16 mult=16
+XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.6525 pd=4.58 ps=4.9025 m=16 mult=16
 
 * quad gate common mode, 0.74 of vdd
 * 16 uA through the divider shortens the settling of vlo_cm after power-up

@@ -29,9 +29,9 @@ XQ4 bbp lon_g tn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=0.87 pd=
 
 * bleed 2, gates from cm_loop
 * L = 0.25 gives an output resistance near 20 kOhm
-* sized for 0.3 mA with the LO running, when the lifted quad tail adds near 0.2 mA of quad current
-XB3 bbp vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=8 mult=8
-XB4 bbn vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=8 mult=8
+* 60 um keeps Vdsat low enough for 0.15 V of upward swing at ff_hot
+XB3 bbp vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=12 mult=12
+XB4 bbn vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=12 mult=12
 
 * trim DACs, side P on the complement bits
 xdacp bbp vb_dac cb5 cb4 cb3 cb2 cb1 cb0 cbh vdd trim_dac

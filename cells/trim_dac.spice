@@ -2,18 +2,18 @@
 
 .subckt trim_dac out vb_dac d5 d4 d3 d2 d1 d0 dh vdd
 
-* binary current units, one 2 um finger per LSB
-* L = 1 and 2 um fingers keep Vdsat below 0.2 V at the LSB current
-XU5 s5 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.308125 pd=2.29 ps=2.43312 m=32 mult=32
-XU4 s4 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.32625 pd=2.29 ps=2.57625 m=16 mult=16
-XU3 s3 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.3625 pd=2.29 ps=2.8625 m=8 mult=8
-XU2 s2 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.435 pd=2.29 ps=3.435 m=4 mult=4
-XU1 s1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58 m=2 mult=2
-XU0 s0 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* binary current units, one 4 um finger per LSB
+* W/L = 4 keeps Vdsat near 0.2 V at the LSB current, for the output swing at ff_hot
+XU5 s5 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.61625 pd=4.29 ps=4.43312 m=32 mult=32
+XU4 s4 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.6525 pd=4.29 ps=4.57625 m=16 mult=16
+XU3 s3 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.725 pd=4.29 ps=4.8625 m=8 mult=8
+XU2 s2 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.87 pd=4.29 ps=5.435 m=4 mult=4
+XU1 s1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=1.16 pd=4.29 ps=6.58 m=2 mult=2
+XU0 s0 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 
 * half-LSB unit, two LSB fingers in series
-XUHA sh1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XUHB sh vb_dac sh1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUHA sh1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
+XUHB sh vb_dac sh1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 
 * series switches, on when d is low
 * the upper bits are wider so that their drop stays below 50 mV

@@ -21,7 +21,7 @@ IF_GROUPS = ("bleed2", "dac", "loads", "quad", "cm_loop", "lo_coupling", "other"
 GROUPS = RF_GROUPS + IF_GROUPS
 
 CONTAINERS = ("mixer_top", "mixer_path")
-CODE_NETS = {f"{prefix}{bit}" for prefix in ("c", "cb") for bit in range(6)}
+CODE_NETS = {f"{prefix}{bit}" for prefix in ("c", "cb") for bit in [*range(6), "h"]}
 OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch")
 
 
@@ -183,6 +183,8 @@ def _core_group(kind, nets):
             return "other"
         if ends in ({"vdd", "bbp"}, {"vdd", "bbn"}):
             return "loads"
+        if ends in ({"vdd", "b1p"}, {"vdd", "b1n"}):
+            return "bleed1"
     return None
 
 

@@ -17,12 +17,12 @@ from majorband import measure, model_fit, post, raw  # noqa: E402
 OSDI = os.path.join(ROOT, "build", "model", "majorband_mixer.osdi")
 DECKS = os.path.join(ROOT, "benches", "model")
 
-# injected tail current per tone and side, about that of a -25 dBm tone
-QUAD_TONE_AMPS = 80e-6
+# injected tail current per tone and side, about that of a -25 dBm tone at 3.960 GHz
+QUAD_TONE_AMPS = 300e-6
 # RF path two-tone level per tone
 RF_TONE_DBM = -20.0
 # model two-tone levels per tone, and the single tone of the gain check
-MODEL_TONE_DBM = (-30.0, -25.0, -20.0)
+MODEL_TONE_DBM = (-40.0, -35.0, -30.0)
 GAIN_DBM = -30.0
 # The limiting LO switches in about 20 ps, and a 2 ps step moved the model's
 # gain by 0.01 dB and an IM3 slope by 0.02.
