@@ -21,7 +21,7 @@ xmatch rfp rfn gp gn sp sn vg_rf 0 rf_match
 xcoils dp dn tp tn tail_coils
 xlo lop lon lop_g lon_g vlo_cm 0 lo_coupling
 xcore gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
-+ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd 0 mixer_core
++ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd 0 mixer_core
 xcm bbp bbn vcm_ref vb_p2 iref vdd 0 cm_loop
 
 * mixer_top's wire estimates on these nets
@@ -59,6 +59,12 @@ rc3 c3_s c3 50
 rc2 c2_s c2 50
 rc1 c1_s c1 50
 rc0 c0_s c0 50
+
+* hold the half bit off
+vch ch_s 0 0
+vcbh cbh_s 0 {vdd}
+rch ch_s ch 50
+rcbh cbh_s cbh 50
 vcb5 cb5_s 0 {(1 - code_level)*vdd}
 vcb4 cb4_s 0 {(1 - code_level)*vdd}
 vcb3 cb3_s 0 {(1 - code_level)*vdd}

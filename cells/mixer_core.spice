@@ -5,7 +5,7 @@
 * and corner shift from the whole width when nf is above one.
 
 .subckt mixer_core gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
-+ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd vss
++ c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd vss
 
 * driver pair, 20 fingers of 3 um
 * 2.4 mA at Vgs near 0.93 V, gate capacitance near 47 fF in the last ladder shunt
@@ -32,8 +32,8 @@ XB3 bbp vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.9062
 XB4 bbn vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.90625 pd=5.29 ps=6.6125 m=8 mult=8
 
 * trim DACs, side P on the complement bits
-xdacp bbp vb_dac cb5 cb4 cb3 cb2 cb1 cb0 vdd trim_dac
-xdacn bbn vb_dac c5 c4 c3 c2 c1 c0 vdd trim_dac
+xdacp bbp vb_dac cb5 cb4 cb3 cb2 cb1 cb0 cbh vdd trim_dac
+xdacn bbn vb_dac c5 c4 c3 c2 c1 c0 ch vdd trim_dac
 
 * loads, 624 Ohm
 * two parallel segments each, drawn common-centroid between dummies

@@ -2,8 +2,15 @@
 
 # Coordinates are in Magic's internal units of 5 nm. Devices come from the
 # kit's own procedures, one cell for each size. Every row carries its m1
-# device straps, m2 stubs and a band of m3 buses above and below, and the m4
-# trunks on the left join the rows.
+# device straps, m2 stubs and a band of m3 buses above and below, and m4
+# trunks in the gaps between the columns join the rows.
+
+# driver, bleed 1 and load sizes
+# A resize changes these and cells/mixer_core.spice together. Units are
+# counted per side, and the fingers of a unit share one gate.
+set size(driver) {w 3 l 0.15 nf 10 units 2}
+set size(bleed1) {w 2 l 0.15 nf 10 units 2}
+set size(load)   {w 2.85 l 9.69}
 
 snap internal
 drc off
@@ -47,6 +54,26 @@ proc device {name kind params} {
     save $name
 }
 
+# stack vias from m1 to m4, with an m3 pad of the least area
+proc via_stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    rect m3 [expr {$x-60}] [expr {$y-60}] [expr {$x+60}] [expr {$y+60}]
+    via3 $x $y
+}
+
+# derive a multi-finger unit shape from its size
+# The finger pitch holds for L = 0.15 and for L of 0.25 um and above.
+proc unit_shape {cell type w l nf} {
+    set h [expr {round($w*100)}]
+    set sp [expr {$l < 0.25 ? round($l*200) + 66 : round($l*200) + 58}]
+    set pad [expr {$type eq "n" ? 32 : 41}]
+    return [dict create cell $cell h $h sp $sp nf $nf style multi \
+        ptop [list [expr {$h+$pad}] [expr {$h+$pad+46}]] \
+        pbot [list [expr {-$h-$pad-46}] [expr {-$h-$pad}]] \
+        slot [expr {2*(($nf*$sp + 241)/2)}]]
+}
+
 # draw a tap strip, p in the substrate or n in the well
 proc tap {type x1 x2 y} {
     if {$type eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
@@ -61,45 +88,62 @@ proc tap {type x1 x2 y} {
 # Gates under 0.26 um have their poly contacts on alternate ends, so the
 # multi-finger units get an m1 bar over each row of pads and a strip beyond
 # the last finger that joins the two bars.
-set shape(drv)  {cell mc_drv  h 300 sp 96  nf 10 ptop {332 378} pbot {-378 -332} style multi}
+dict with size(driver) {set shape(drv) [unit_shape mc_drv n $w $l $nf]}
+dict with size(bleed1) {set shape(bl1) [unit_shape mc_bl1 p $w $l $nf]}
 set shape(quad) {cell mc_quad h 400 sp 96  nf 2  ptop {432 478} pbot {-478 -432} style multi}
-set shape(bl1)  {cell mc_bl1  h 200 sp 96  nf 10 ptop {241 287} pbot {-287 -241} style multi}
 set shape(bl2)  {cell mc_bl2  h 500 sp 108 nf 4  ptop {541 587} pbot {-587 -541} style multi}
 set shape(dac16) {cell mc_dac16 h 200 sp 258 nf 16 pbot {-287 -241} style strips}
-set shape(dac15) {cell mc_dac15 h 200 sp 258 nf 15 pbot {-287 -241} style strips}
+set shape(dac15) {cell mc_dac15 h 200 sp 258 nf 15 pbot {-287 -241} style strips slot 4120}
+set shape(dach) {cell mc_dach h 200 sp 258 nf 2 pbot {-287 -241} style series slot 680}
 set shape(sw4)  {cell mc_sw4  h 400 sx 44  bot {-29 29 -487 -441} style switch}
 set shape(sw2)  {cell mc_sw2  h 200 sx 44  bot {-29 29 -287 -241} style switch}
 set shape(sw1)  {cell mc_sw1  h 100 sx 44  bot {-29 29 -187 -141} style switch}
 set shape(sw05) {cell mc_sw05 h 50  sx 44  bot {-29 29 -137 -91}  style switch}
 
 # draw the device cells
-device mc_drv  nfet_01v8 {w 3 l 0.15 nf 10 guard 0}
+dict with size(driver) {device mc_drv nfet_01v8 [list w $w l $l nf $nf guard 0]}
+dict with size(bleed1) {device mc_bl1 pfet_01v8 [list w $w l $l nf $nf guard 0]}
 device mc_quad nfet_01v8 {w 4 l 0.15 nf 2 guard 0}
-device mc_bl1  pfet_01v8 {w 2 l 0.15 nf 10 guard 0}
 device mc_bl2  pfet_01v8 {w 5 l 0.25 nf 4 guard 0}
 device mc_dac16 pfet_01v8 {w 2 l 1 nf 16 guard 0}
 device mc_dac15 pfet_01v8 {w 2 l 1 nf 15 guard 0}
+device mc_dach pfet_01v8 {w 2 l 1 nf 2 guard 0}
 device mc_sw4  pfet_01v8 {w 4 l 0.15 nf 1 guard 0}
 device mc_sw2  pfet_01v8 {w 2 l 0.15 nf 1 guard 0}
 device mc_sw1  pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
 device mc_sw05 pfet_01v8 {w 0.5 l 0.15 nf 1 guard 0}
-# Two parallel 9.69 um segments of 2.85 um give the 624 Ohm load.
-device mc_load res_high_po_2p85 {l 9.69 guard 0}
+dict with size(load) {
+    set load_kind res_high_po_[string map {. p} [format %.2f $w]]
+    set rpitch [expr {round($w*200) + 200}]
+    set lhalf [expr {round($l*100)}]
+    device mc_load $load_kind [list l $l guard 0]
+}
 
 load mixer_core -silent
 box values 0 0 0 0
 
 # bus and trunk bookkeeping
-# buses($net) holds {y xleft xright} of every m3 bus of a net
+# buses($net) holds {y xleft xright} of every m3 bus of a net. A net may have
+# several trunks, and each bus joins the nearest one.
 array set buses {}
 proc bus {net y x1 x2} {
     global buses
     lappend buses($net) [list $y $x1 $x2]
 }
+set trunk_names {}
+proc trunk {name net x width} {
+    global trunk_names trunk_net trunk_x trunk_w trunk_y
+    lappend trunk_names $name
+    set trunk_net($name) $net
+    set trunk_x($name) $x
+    set trunk_w($name) $width
+    set trunk_y($name) {}
+}
 
 # draw one row of units and its two bands of buses
 # Each unit is {shape drain source gate}, with the drain on the middle strip.
 # Switches are {shape left right gate}, both strips to the upper band.
+# A series pair has its middle strip left open.
 # Returns the device centre line, the row's right end, the top of the upper
 # band and the height for the row's tap.
 proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
@@ -117,14 +161,20 @@ proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
     for {set k 0} {$k < $ndown} {incr k} {
         set ydown([lindex $downnets $k]) [expr {$y - $hmax - 190 - 40 - $k*$pitch_bus}]
     }
-    set xend [expr {$x0 + $pitch*[llength $units]}]
+    set xend $x0
+    foreach unit $units {
+        set s $shape([lindex $unit 0])
+        set xend [expr {$xend + ([dict exists $s slot] ? [dict get $s slot] : $pitch)}]
+    }
     foreach net $upnets {bus $net $yup($net) $x0 $xend}
     foreach net $downnets {bus $net $ydown($net) $x0 $xend}
-    set i 0
+    set xslot $x0
     foreach unit $units {
         lassign $unit kind drain source gate
         set s $shape($kind)
-        set x [expr {$x0 + $i*$pitch + $pitch/2}]
+        set slot [expr {[dict exists $s slot] ? [dict get $s slot] : $pitch}]
+        set x [expr {$xslot + $slot/2}]
+        set xslot [expr {$xslot + $slot}]
         set h [dict get $s h]
         if {[dict exists $s sx]} {set sx [dict get $s sx]}
         box values $x $y $x $y
@@ -175,6 +225,14 @@ proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
                     }
                 }
             }
+            series {
+                set sp [dict get $s sp]
+                lassign [dict get $s pbot] by1 by2
+                rect m1 [expr {$x - $sp + 33}] [expr {$y+$by1}] [expr {$x + $sp - 33}] [expr {$y+$by2}]
+                stub [expr {$x - $sp/2}] [expr {$y+($by1+$by2)/2-8}] $ydown($gate)
+                stub [expr {$x - $sp}] [expr {$y-$h+40}] $ydown($source)
+                stub [expr {$x + $sp}] [expr {$y+$h-40}] $yup($drain)
+            }
             switch {
                 lassign [dict get $s bot] bx1 bx2 by1 by2
                 set yv [expr {$h > 80 ? $y+$h-40 : $y}]
@@ -185,40 +243,66 @@ proc row {ybase x0 pitch units upnets downnets {gatedir up} {pitch_bus 240}} {
                 stub [expr {$x+$sx}] $yv $yup($source)
             }
         }
-        incr i
     }
     set top [expr {$y + $hmax + 190 + ([llength $upnets]-1)*$pitch_bus + 80}]
     return [list $y $xend $top [expr {$y - $hmax - 240}]]
 }
 
-# interleave two devices as ABBA groups
-proc abba {count a b} {
+# interleave the two sides, ABBA for an even count of units
+proc interleave {count a b} {
     set units {}
-    for {set k 0} {$k < $count/4} {incr k} {
-        lappend units $a $b $b $a
+    for {set k 0} {$k < $count} {incr k} {
+        if {$k % 2} {lappend units $b $a} else {lappend units $a $b}
     }
     return $units
 }
 
-# floorplan: vss rail, trunks, rows
-set x_rail_vss 0
-set x0 3600
+# floorplan
+# Three columns: DAC side N, the signal stack (driver, bleed 1, quad, loads,
+# bleed 2), DAC side P. Each output trunk stands in the gap between the stack
+# and its own DAC side.
 set taps {}
 set wells {}
+set dac_pitch 4400
+set dac_width [expr {[dict get $shape(dac15) slot] + [dict get $shape(dach) slot]}]
+set switch_pitch 400
+set local_pitch 140
+set bits {5 4 3 2 1 0 h}
+
+# left trunks, outer side N
+trunk vb_dac_n vb_dac 440 80
+trunk vdd_n vdd 720 200
+set xorigin(n) 1320
+set xlocal(n) [expr {$xorigin(n) + $dac_width + 300}]
+set xwell(n) [list [expr {$xorigin(n) - 400}] [expr {$xlocal(n) + 6*$local_pitch + 400}]]
+
+# gap trunks between side N and the stack
+# Wide gaps keep the outputs and the driver drains apart.
+set xt [expr {$xlocal(n) + 6*$local_pitch + 400}]
+foreach entry {{bbn 80 400} {dn 80 400} {dp 80 300} {vdd 200 200} {vss 200 500}} {
+    lassign $entry net width gap
+    set xt [expr {$xt + $width/2}]
+    trunk $net $net $xt $width
+    set xt [expr {$xt + $width/2 + $gap}]
+}
+set x0 $xt
 
 # driver pair, interdigitated
-set y 400
-set r [row $y $x0 1200 [abba 4 {drv dp sp gp} {drv dn sn gn}] {dp gp gn dn} {sp sn} up 400]
+dict with size(driver) {set units [interleave $units {drv dp sp gp} {drv dn sn gn}]}
+set r [row 400 $x0 1200 $units {dp gp gn dn} {sp sn} up 400]
 lassign $r yrow xend ytop ytap
-lappend taps [list p $ytap $xend]
+set xstack $xend
+lappend taps [list p $ytap $x0 $xend vss]
 set y [expr {$ytop + 500}]
 
 # bleed 1, interdigitated, in its own well
 set ywell $y
-set r [row [expr {$y+200}] $x0 1200 [abba 4 {bl1 dp vdd vb_p1} {bl1 dn vdd vb_p1}] {dp vb_p1 dn} {vdd} up 400]
+dict with size(bleed1) {set units [interleave $units {bl1 dp vdd vb_p1} {bl1 dn vdd vb_p1}]}
+set r [row [expr {$y+200}] $x0 1200 $units {dp vb_p1 dn} {vdd} up 400]
 lassign $r yrow xend ytop ytap
-lappend taps [list n $ytap $xend]
-lappend wells [list $ywell [expr {$ytop + 200}] $xend]
+set xstack [expr {max($xstack, $xend)}]
+lappend taps [list n $ytap $x0 $xend vdd]
+lappend wells [list [expr {$x0 - 400}] $ywell [expr {$xend + 400}] [expr {$ytop + 200}]]
 set y [expr {$ytop + 700}]
 
 # switching quad, common centroid in one row
@@ -229,14 +313,12 @@ set q3 {quad bbn tn lop_g}
 set q4 {quad bbp tn lon_g}
 set r [row $y $x0 420 [list $q1 $q2 $q4 $q3 $q3 $q4 $q2 $q1] {bbp bbn} {tp tn lop_g lon_g} down 400]
 lassign $r yrow xend ytop ytap
-lappend taps [list p $ytap $xend]
+lappend taps [list p $ytap $x0 $xend vss]
 set y [expr {$ytop + 300}]
 
 # loads, common centroid with a dummy at each end
 # The bbn segments are turned over, so that the two outputs leave at opposite
 # ends of the bodies. The dummies have both heads on vdd.
-set rpitch 770
-set lhalf 969
 set yres [expr {$y + $lhalf + 416 + 300}]
 set ybus(bbp) [expr {$yres - $lhalf - 310}]
 set ybus(vdd_bot) [expr {$yres - $lhalf - 100}]
@@ -259,83 +341,99 @@ foreach net {dummy bbp bbn bbn bbp dummy} {
     incr i
 }
 set xres_end [expr {$x0 + 400 + $i*$rpitch}]
+set xstack [expr {max($xstack, $xres_end)}]
 bus vdd $ybus(vdd_top) $x0 $xres_end
 bus vdd $ybus(vdd_bot) $x0 $xres_end
-bus bbp $ybus(bbp) $x0 [expr {$x0 + 400 + 4*$rpitch}]
+bus bbp $ybus(bbp) [expr {$x0 + 400 + $rpitch}] $xres_end
 bus bbn $ybus(bbn) $x0 [expr {$x0 + 400 + 3*$rpitch}]
-lappend taps [list p [expr {$yres - $lhalf - 616}] $xres_end]
+lappend taps [list p [expr {$yres - $lhalf - 616}] $x0 $xres_end vss]
 set y [expr {$yres + $lhalf + 816}]
 
-# bleed 2 and the trim DACs share one well
+# bleed 2, interdigitated, in its own well
 set ywell $y
-set y [expr {$y + 200}]
-set r [row $y $x0 680 [abba 4 {bl2 bbp vdd vb_p2} {bl2 bbn vdd vb_p2}] {bbp vb_p2 bbn} {vdd} up 400]
+set r [row [expr {$y+200}] $x0 680 [interleave 2 {bl2 bbp vdd vb_p2} {bl2 bbn vdd vb_p2}] {bbp vb_p2 bbn} {vdd} up 400]
 lassign $r yrow xend ytop ytap
-lappend taps [list n $ytap $xend]
-set xwell_end $xend
-set y [expr {$ytop + 300}]
+lappend taps [list n $ytap $x0 $xend vdd]
+lappend wells [list [expr {$x0 - 400}] $ywell [expr {$xend + 400}] [expr {$ytop + 200}]]
+set ystack_top $ytop
 
-# DAC switches next to the outputs, side N on the left and side P on the right
-set dac_pitch 4400
-set xlocal(n) [expr {$x0 + $dac_pitch + 300}]
-set x0p [expr {$xlocal(n) + 6*140 + 500}]
-set xlocal(p) [expr {$x0p + $dac_pitch + 300}]
-set xorigin(n) $x0
-set xorigin(p) $x0p
-foreach side {n p} bits {{c5 c4 c3 c2 c1 c0} {cb5 cb4 cb3 cb2 cb1 cb0}} {
-    set out [expr {$side eq "n" ? "bbn" : "bbp"}]
-    set units {}
-    foreach kind {sw4 sw2 sw1 sw05 sw05 sw05} bit {5 4 3 2 1 0} gate $bits {
-        lappend units [list $kind ${side}_s$bit $out $gate]
-    }
-    set nets [list ${side}_s5 ${side}_s4 ${side}_s3 ${side}_s2 ${side}_s1 ${side}_s0]
-    set nets [linsert $nets 0 $out]
-    set r [row $y $xorigin($side) 400 $units $nets $bits]
-    lassign $r yrow xend side_top($side) ytap
-    lappend taps [list n $ytap $xend]
-}
-set y [expr {max($side_top(n), $side_top(p)) + 300}]
+# bbp trunk and the outer columns of side P
+set xt [expr {$xstack + 500}]
+trunk bbp bbp $xt 80
+set xorigin(p) [expr {$xt + 800}]
+set xlocal(p) [expr {$xorigin(p) + $dac_width + 300}]
+set xwell(p) [list [expr {$xorigin(p) - 400}] [expr {$xlocal(p) + 6*$local_pitch + 400}]]
+set xt [expr {$xlocal(p) + 6*$local_pitch + 500}]
+trunk vdd_p vdd $xt 200
+trunk vb_dac_p vb_dac [expr {$xt + 280}] 80
 
-# trim DAC units, four rows a side
+# trim DAC units, four rows a side, below the switches
 # Every drain strip serves two fingers, except the last of the bottom row,
-# which is the LSB. The upper bits are spread over the rows and about the
-# middle of each row.
+# which is the LSB. The half-LSB pair sits right beside it. The upper bits
+# are spread over the rows and about the middle of each row.
 set dac_rows {
-    {dac16 {5 4 5 3 3 5 4 5}}
-    {dac16 {5 5 4 2 2 4 5 5}}
-    {dac16 {5 5 4 1 3 4 5 5}}
-    {dac15 {5 4 5 3 5 4 5 0}}
+    {{dac16 {5 4 5 3 3 5 4 5}}}
+    {{dac16 {5 5 4 2 2 4 5 5}}}
+    {{dac16 {5 5 4 1 3 4 5 5}}}
+    {{dac15 {5 4 5 3 5 4 5 0}} {dach h}}
 }
+set ydac 1800
+set y $ydac
 foreach entry [lreverse $dac_rows] {
-    lassign $entry kind order
     foreach side {n p} {
-        set drains {}
-        foreach bit $order {lappend drains ${side}_s$bit}
+        set units {}
+        set used {}
+        foreach unit $entry {
+            lassign $unit kind order
+            set drains {}
+            foreach bit $order {lappend drains ${side}_s$bit}
+            lappend units [list $kind $drains vdd vb_dac]
+            lappend used {*}$order
+        }
         set nets {}
-        foreach bit [lsort -unique -integer -decreasing $order] {lappend nets ${side}_s$bit}
-        set r [row $y $xorigin($side) $dac_pitch [list [list $kind $drains vdd vb_dac]] $nets {vdd vb_dac}]
+        foreach bit $bits {
+            if {$bit in $used} {lappend nets ${side}_s$bit}
+        }
+        set r [row $y $xorigin($side) $dac_pitch $units $nets {vdd vb_dac}]
         lassign $r yrow xend side_top($side) ytap
-        lappend taps [list n $ytap [expr {$side eq "p" ? $xend : $xlocal(n)}]]
+        lappend taps [list n $ytap $xorigin($side) $xend vdd_$side]
     }
     set y [expr {max($side_top(n), $side_top(p)) + 300}]
 }
-set xwell_end [expr {$xlocal(p) + 6*140}]
-lappend taps [list n [expr {$y - 150}] $xwell_end]
-lappend wells [list $ywell [expr {$y + 100}] $xwell_end]
-set ytop_all [expr {$y + 400}]
+
+# DAC switches on top, next to the output buses
+# Side N is right-aligned, so that its bbn bus is short.
+set xswitch(n) [expr {$xorigin(n) + $dac_width - [llength $bits]*$switch_pitch}]
+set xswitch(p) $xorigin(p)
+foreach side {n p} gates {{c5 c4 c3 c2 c1 c0 ch} {cb5 cb4 cb3 cb2 cb1 cb0 cbh}} {
+    set out [expr {$side eq "n" ? "bbn" : "bbp"}]
+    set units {}
+    set nets [list $out]
+    foreach kind {sw4 sw2 sw1 sw05 sw05 sw05 sw05} bit $bits gate $gates {
+        lappend units [list $kind ${side}_s$bit $out $gate]
+        lappend nets ${side}_s$bit
+    }
+    set r [row $y $xswitch($side) $switch_pitch $units $nets $gates]
+    lassign $r yrow xend side_top($side) ytap
+    lappend taps [list n $ytap $xswitch($side) $xend vdd_$side]
+}
+set ydac_top [expr {max($side_top(n), $side_top(p))}]
+foreach side {n p} {
+    lassign $xwell($side) wx1 wx2
+    lappend wells [list $wx1 [expr {$ydac - 200}] $wx2 [expr {$ydac_top + 200}]]
+}
 
 # draw the wells
 foreach well $wells {
-    lassign $well wy1 wy2 wx2
-    rect nwell [expr {$x0 - 400}] $wy1 [expr {$wx2 + 400}] $wy2
+    rect nwell {*}$well
 }
 
 # local DAC trunks beside each side
 foreach side {n p} {
     set k 0
-    foreach bit {5 4 3 2 1 0} {
+    foreach bit $bits {
         set net ${side}_s$bit
-        set xt [expr {$xlocal($side) + $k*140}]
+        set xt [expr {$xlocal($side) + $k*$local_pitch}]
         set ys {}
         foreach b $buses($net) {
             lassign $b yb bx1 bx2
@@ -347,87 +445,84 @@ foreach side {n p} {
         incr k
     }
 }
-set x_rail_vdd [expr {$xwell_end + 400}]
 
-# global trunks on the left: name, width
-# Wide gaps keep the outputs and the driver drains apart.
-# The bbp trunk stands between the two DAC sides, apart from the bbn trunk.
-set trunks {{vb_dac 80 140} {vdd 200 140} {vss 200 300} {dp 80 300} {dn 80 400} {bbn 80 400}}
-set xt 400
-foreach entry $trunks {
-    lassign $entry net width gap
-    set xt [expr {$xt + $width/2}]
-    set trunk_x($net) $xt
-    set trunk_w($net) $width
-    set xt [expr {$xt + $width/2 + $gap}]
-}
-set trunk_x(bbp) [expr {$x0p - 250}]
-set trunk_w(bbp) 80
-
-# draw the m3 buses, and join the trunked ones to their trunks
+# draw the m3 buses, each joined to the nearest trunk of its net
 foreach net [array names buses] {
-    set ys {}
     foreach b $buses($net) {
         lassign $b yb bx1 bx2
         set x1 [expr {$bx1 - 100}]
         set x2 [expr {$bx2 + 100}]
-        if {[info exists trunk_x($net)]} {
-            set x1 [expr {min($x1, $trunk_x($net) - 40)}]
-            set x2 [expr {max($x2, $trunk_x($net) + 40)}]
-            via3 $trunk_x($net) $yb
-            lappend ys $yb
+        set best ""
+        foreach name $trunk_names {
+            if {$trunk_net($name) ne $net} continue
+            set xt $trunk_x($name)
+            set distance [expr {$xt < $bx1 ? $bx1 - $xt : ($xt > $bx2 ? $xt - $bx2 : 0)}]
+            if {$best eq "" || $distance < $best_distance} {
+                set best $name
+                set best_distance $distance
+            }
+        }
+        if {$best ne ""} {
+            set xt $trunk_x($best)
+            set x1 [expr {min($x1, $xt - 40)}]
+            set x2 [expr {max($x2, $xt + 40)}]
+            via3 $xt $yb
+            lappend trunk_y($best) $yb
         }
         rect m3 $x1 [expr {$yb-40}] $x2 [expr {$yb+40}]
     }
     set first_bus($net) [lindex $buses($net) 0]
-    if {[llength $ys] > 0} {set trunk_y($net) $ys}
 }
 
-# join the tap rails and draw the taps
-# The p taps run left to an m1 rail on vss, the n taps right to one on vdd.
+# draw the taps and tie each to its trunk
 foreach t $taps {
-    lassign $t type yt xt2
-    tap $type [expr {$x0 - 200}] [expr {$xt2 + 200}] $yt
-    if {$type eq "p"} {
-        rect m1 $x_rail_vss [expr {$yt-23}] [expr {$x0 - 200}] [expr {$yt+23}]
+    lassign $t type yt tx1 tx2 name
+    set xa [expr {$tx1 - 200}]
+    set xb [expr {$tx2 + 200}]
+    tap $type $xa $xb $yt
+    set xt $trunk_x($name)
+    if {$xt < $xa} {
+        rect m1 [expr {$xt - 26}] [expr {$yt-23}] $xa [expr {$yt+23}]
     } else {
-        rect m1 [expr {$xt2 + 200}] [expr {$yt-23}] $x_rail_vdd [expr {$yt+23}]
+        rect m1 $xb [expr {$yt-23}] [expr {$xt + 26}] [expr {$yt+23}]
     }
+    via_stack $xt $yt
+    lappend trunk_y($name) $yt
 }
-set ybottom 150
-rect m1 $x_rail_vss $ybottom [expr {$x_rail_vss + 100}] $ytop_all
-rect m1 $x_rail_vdd 300 [expr {$x_rail_vdd + 100}] [expr {$ytop_all + 150}]
 
-# tie the rails to their trunks below and above the rows
-rect m1 $x_rail_vss [expr {$ybottom - 40}] $trunk_x(vss) [expr {$ybottom + 40}]
-via1 $trunk_x(vss) $ybottom
-via2 $trunk_x(vss) $ybottom
-rect m3 [expr {$trunk_x(vss)-100}] [expr {$ybottom-100}] [expr {$trunk_x(vss)+100}] [expr {$ybottom+100}]
-via3 $trunk_x(vss) $ybottom
-lappend trunk_y(vss) $ybottom
-set ylink [expr {$ytop_all + 150}]
-rect m1 $trunk_x(vdd) [expr {$ylink - 40}] [expr {$x_rail_vdd + 100}] [expr {$ylink + 40}]
-via1 $trunk_x(vdd) $ylink
-via2 $trunk_x(vdd) $ylink
-rect m3 [expr {$trunk_x(vdd)-100}] [expr {$ylink-100}] [expr {$trunk_x(vdd)+100}] [expr {$ylink+100}]
-via3 $trunk_x(vdd) $ylink
-lappend trunk_y(vdd) $ylink
+# join the split nets above every row
+set ylink [expr {max($ystack_top, $ydac_top) + 300}]
+foreach net {vb_dac vdd} {
+    set xs {}
+    foreach name $trunk_names {
+        if {$trunk_net($name) ne $net} continue
+        via3 $trunk_x($name) $ylink
+        lappend trunk_y($name) $ylink
+        lappend xs $trunk_x($name)
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 40}] [expr {$ylink-40}] [expr {[tcl::mathfunc::max {*}$xs] + 40}] [expr {$ylink+40}]
+    set ylink [expr {$ylink + 300}]
+}
 
 # draw the trunks
-foreach net [array names trunk_x] {
-    set ys $trunk_y($net)
-    set w2 [expr {$trunk_w($net)/2}]
-    rect m4 [expr {$trunk_x($net)-$w2}] [expr {[tcl::mathfunc::min {*}$ys]-40}] [expr {$trunk_x($net)+$w2}] [expr {[tcl::mathfunc::max {*}$ys]+40}]
+foreach name $trunk_names {
+    set ys $trunk_y($name)
+    set w2 [expr {$trunk_w($name)/2}]
+    rect m4 [expr {$trunk_x($name)-$w2}] [expr {[tcl::mathfunc::min {*}$ys]-40}] [expr {$trunk_x($name)+$w2}] [expr {[tcl::mathfunc::max {*}$ys]+40}]
 }
 
-# label the ports, on the trunks or on the first bus of a net
+# label the ports, on a trunk or on the first bus of a net
 set ports {gp gn sp sn dp dn tp tn lop_g lon_g bbp bbn vb_p1 vb_p2 vb_dac
-    c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 vdd vss}
+    c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd vss}
 set index 0
 foreach net $ports {
-    if {[info exists trunk_x($net)]} {
-        set yl [tcl::mathfunc::min {*}$trunk_y($net)]
-        box values [expr {$trunk_x($net)-30}] [expr {$yl-30}] [expr {$trunk_x($net)+30}] [expr {$yl+30}]
+    set name ""
+    foreach candidate $trunk_names {
+        if {$trunk_net($candidate) eq $net} {set name $candidate; break}
+    }
+    if {$name ne ""} {
+        set yl [tcl::mathfunc::min {*}$trunk_y($name)]
+        box values [expr {$trunk_x($name)-30}] [expr {$yl-30}] [expr {$trunk_x($name)+30}] [expr {$yl+30}]
         label $net c metal4
     } else {
         lassign $first_bus($net) yb bx1 bx2
@@ -436,10 +531,14 @@ foreach net $ports {
     }
     port make [incr index]
 }
+port vdd use power
+port vss use ground
 
-# write the layout
+# write the layout and its abstract
 select top cell
 save mixer_core
 gds write mixer_core.gds
+property LEFclass BLOCK
+lef write mixer_core.lef
 puts "mixer_core: [box width] x [box height] internal units"
 quit -noprompt
