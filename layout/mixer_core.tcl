@@ -259,8 +259,8 @@ proc interleave {count a b} {
 
 # floorplan
 # Three columns: DAC side N, the signal stack (driver, bleed 1, quad, loads,
-# bleed 2), DAC side P. Each output trunk stands in the gap between the stack
-# and its own DAC side.
+# bleed 2), DAC side P. The output trunks stand over the ends of the quad,
+# and the local DAC trunks on the outer sides.
 set taps {}
 set wells {}
 set dac_pitch 4400
@@ -269,23 +269,23 @@ set switch_pitch 400
 set local_pitch 140
 set bits {5 4 3 2 1 0 h}
 
-# left trunks, outer side N
+# outer trunks of side N
 trunk vb_dac_n vb_dac 440 80
 trunk vdd_n vdd 720 200
-set xorigin(n) 1320
-set xlocal(n) [expr {$xorigin(n) + $dac_width + 300}]
-set xwell(n) [list [expr {$xorigin(n) - 400}] [expr {$xlocal(n) + 6*$local_pitch + 400}]]
+set xlocal(n) 1160
+set xorigin(n) [expr {$xlocal(n) + 6*$local_pitch + 440}]
+set xwell(n) [list [expr {$xorigin(n) - 400}] [expr {$xorigin(n) + $dac_width + 400}]]
 
-# gap trunks between side N and the stack
-# Wide gaps keep the outputs and the driver drains apart.
-set xt [expr {$xlocal(n) + 6*$local_pitch + 400}]
-foreach entry {{bbn 80 400} {dn 80 400} {dp 80 300} {vdd 200 200} {vss 200 500}} {
-    lassign $entry net width gap
-    set xt [expr {$xt + $width/2}]
-    trunk $net $net $xt $width
-    set xt [expr {$xt + $width/2 + $gap}]
-}
-set x0 $xt
+# vdd trunk between side N and the stack
+set xt [expr {$xorigin(n) + $dac_width + 500}]
+trunk vdd vdd $xt 200
+set x0 [expr {$xt + 640}]
+
+# drain and output trunks over the stack
+# The driver drains and the outputs hold different heights of the stack.
+trunk dp dp [expr {$x0 + 40}] 80
+trunk dn dn [expr {$x0 + 440}] 80
+trunk bbn bbn [expr {$x0 + 240}] 80
 
 # driver pair, interdigitated
 dict with size(driver) {set units [interleave $units {drv dp sp gp} {drv dn sn gn}]}
@@ -357,15 +357,37 @@ lappend taps [list n $ytap $x0 $xend vdd]
 lappend wells [list [expr {$x0 - 400}] $ywell [expr {$xend + 400}] [expr {$ytop + 200}]]
 set ystack_top $ytop
 
-# bbp trunk and the outer columns of side P
-set xt [expr {$xstack + 500}]
-trunk bbp bbp $xt 80
+# bbp trunk over the stack, vss trunk and the columns of side P
+trunk bbp bbp [expr {$x0 + 8*420 - 40}] 80
+set xt [expr {$xstack + 600}]
+trunk vss vss $xt 200
 set xorigin(p) [expr {$xt + 800}]
 set xlocal(p) [expr {$xorigin(p) + $dac_width + 300}]
-set xwell(p) [list [expr {$xorigin(p) - 400}] [expr {$xlocal(p) + 6*$local_pitch + 400}]]
+set xwell(p) [list [expr {$xorigin(p) - 400}] [expr {$xorigin(p) + $dac_width + 400}]]
 set xt [expr {$xlocal(p) + 6*$local_pitch + 500}]
 trunk vdd_p vdd $xt 200
 trunk vb_dac_p vb_dac [expr {$xt + 280}] 80
+
+# DAC switches, with the output bus through the load bodies
+# The bodies carry no m3, so the bus of each side can run into the stack
+# at the height of the load centre and reach its trunk there.
+set hswitch [dict get $shape(sw4) h]
+set yswitch [expr {$yres - [llength $bits]*240 - 2*$hswitch - 420}]
+set xswitch(n) [expr {$xorigin(n) + $dac_width - [llength $bits]*$switch_pitch}]
+set xswitch(p) $xorigin(p)
+foreach side {n p} gates {{c5 c4 c3 c2 c1 c0 ch} {cb5 cb4 cb3 cb2 cb1 cb0 cbh}} {
+    set out [expr {$side eq "n" ? "bbn" : "bbp"}]
+    set units {}
+    set nets [list $out]
+    foreach kind {sw4 sw2 sw1 sw05 sw05 sw05 sw05} bit $bits gate $gates {
+        lappend units [list $kind ${side}_s$bit $out $gate]
+        lappend nets ${side}_s$bit
+    }
+    set r [row $yswitch $xswitch($side) $switch_pitch $units $nets $gates]
+    lassign $r yrow xend side_top($side) ytap
+    lappend taps [list n $ytap $xswitch($side) $xend vdd_$side]
+}
+set ydac_top [expr {max($side_top(n), $side_top(p))}]
 
 # trim DAC units, four rows a side, below the switches
 # Every drain strip serves two fingers, except the last of the bottom row,
@@ -377,47 +399,31 @@ set dac_rows {
     {{dac16 {5 5 4 1 3 4 5 5}}}
     {{dac15 {5 4 5 3 5 4 5 0}} {dach h}}
 }
-set ydac 1800
-set y $ydac
-foreach entry [lreverse $dac_rows] {
+set y [expr {$yswitch - 300}]
+foreach entry $dac_rows {
+    set used {}
+    foreach unit $entry {lappend used {*}[lindex $unit 1]}
+    set bits_used {}
+    foreach bit $bits {
+        if {$bit in $used} {lappend bits_used $bit}
+    }
+    set ydac [expr {$y - ([llength $bits_used] + 1)*240 - 2*(200 + 190) - 80}]
     foreach side {n p} {
         set units {}
-        set used {}
         foreach unit $entry {
             lassign $unit kind order
             set drains {}
             foreach bit $order {lappend drains ${side}_s$bit}
             lappend units [list $kind $drains vdd vb_dac]
-            lappend used {*}$order
         }
         set nets {}
-        foreach bit $bits {
-            if {$bit in $used} {lappend nets ${side}_s$bit}
-        }
-        set r [row $y $xorigin($side) $dac_pitch $units $nets {vdd vb_dac}]
-        lassign $r yrow xend side_top($side) ytap
+        foreach bit $bits_used {lappend nets ${side}_s$bit}
+        set r [row $ydac $xorigin($side) $dac_pitch $units $nets {vdd vb_dac}]
+        lassign $r yrow xend ytop ytap
         lappend taps [list n $ytap $xorigin($side) $xend vdd_$side]
     }
-    set y [expr {max($side_top(n), $side_top(p)) + 300}]
+    set y [expr {$ydac - 300}]
 }
-
-# DAC switches on top, next to the output buses
-# Side N is right-aligned, so that its bbn bus is short.
-set xswitch(n) [expr {$xorigin(n) + $dac_width - [llength $bits]*$switch_pitch}]
-set xswitch(p) $xorigin(p)
-foreach side {n p} gates {{c5 c4 c3 c2 c1 c0 ch} {cb5 cb4 cb3 cb2 cb1 cb0 cbh}} {
-    set out [expr {$side eq "n" ? "bbn" : "bbp"}]
-    set units {}
-    set nets [list $out]
-    foreach kind {sw4 sw2 sw1 sw05 sw05 sw05 sw05} bit $bits gate $gates {
-        lappend units [list $kind ${side}_s$bit $out $gate]
-        lappend nets ${side}_s$bit
-    }
-    set r [row $y $xswitch($side) $switch_pitch $units $nets $gates]
-    lassign $r yrow xend side_top($side) ytap
-    lappend taps [list n $ytap $xswitch($side) $xend vdd_$side]
-}
-set ydac_top [expr {max($side_top(n), $side_top(p))}]
 foreach side {n p} {
     lassign $xwell($side) wx1 wx2
     lappend wells [list $wx1 [expr {$ydac - 200}] $wx2 [expr {$ydac_top + 200}]]
@@ -437,7 +443,7 @@ foreach side {n p} {
         set ys {}
         foreach b $buses($net) {
             lassign $b yb bx1 bx2
-            rect m3 $bx2 [expr {$yb-40}] [expr {$xt+40}] [expr {$yb+40}]
+            rect m3 [expr {min($bx1, $xt-40)}] [expr {$yb-40}] [expr {max($bx2, $xt+40)}] [expr {$yb+40}]
             via3 $xt $yb
             lappend ys $yb
         }
