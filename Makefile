@@ -24,14 +24,14 @@ build/model/majorband_mixer.osdi: model/majorband_mixer.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# draw the core in Magic
+# draw the core in Magic, with its LEF
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/mixer_core.gds
 
 build/layout/mixer_core.gds: layout/mixer_core.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mixer_core.tcl > magic.log 2>&1 < /dev/null
-	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s $@ ] || [ ! -s build/layout/mixer_core.lef ]; then tail -20 build/layout/magic.log; rm -f $@; exit 1; fi
 	@grep "^mixer_core:" build/layout/magic.log
 
 # extract the drawn core, parallel fingers merged for simulation

@@ -1,9 +1,8 @@
 # mixer_core layout
 
-# Coordinates are in Magic's internal units of 5 nm. Devices come from the
-# kit's own procedures, one cell for each size. Every row carries its m1
-# device straps, m2 stubs and a band of m3 buses above and below, and m4
-# trunks in the gaps between the columns join the rows.
+# Coordinates are in Magic's internal units of 5 nm. Every row carries its
+# m1 device straps, m2 stubs and a band of m3 buses above and below, and m4
+# trunks join the rows.
 
 # driver, bleed 1 and load sizes
 # A resize changes these and cells/mixer_core.spice together. Units are
