@@ -59,6 +59,12 @@ rc3 c3_s c3 50
 rc2 c2_s c2 50
 rc1 c1_s c1 50
 rc0 c0_s c0 50
+
+* hold the half bit off
+vch ch_s 0 0
+vcbh cbh_s 0 {vdd}
+rch ch_s ch 50
+rcbh cbh_s cbh 50
 vcb5 cb5_s 0 {(1 - code_level)*vdd}
 vcb4 cb4_s 0 {(1 - code_level)*vdd}
 vcb3 cb3_s 0 {(1 - code_level)*vdd}
