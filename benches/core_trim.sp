@@ -78,11 +78,6 @@ rcb2 cb2_s cb2 50
 rcb1 cb1_s cb1 50
 rcb0 cb0_s cb0 50
 
-* hold the half-LSB units at half = 0
-rch ch 0 50
-vcbh cbh_s 0 {vdd}
-rcbh cbh_s cbh 50
-
 * load the outputs
 cbp bbp 0 0.5p
 cbn bbn 0 0.5p

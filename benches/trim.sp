@@ -97,6 +97,7 @@ set sat_names = ( sat_driver_mv sat_bleed1_mv sat_quad_mv sat_bleed2_mv sat_dac_
 set sat_paths = ( m.xsense_driver.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed1.xm.msky130_fd_pr__pfet_01v8 m.xsense_quad.xm.msky130_fd_pr__nfet_01v8 m.xsense_bleed2p.xm.msky130_fd_pr__pfet_01v8 m.xsense_dac_unit.xm.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xi1.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xi2.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xt.msky130_fd_pr__nfet_01v8 m.xdut.xcm.xm1.msky130_fd_pr__pfet_01v8 m.xdut.xcm.xm2.msky130_fd_pr__pfet_01v8 )
 let k = 0
 let sat_min_mv = 1e3
+let sat_output_mv = 1e3
 foreach name $sat_names
   let k = k + 1
   set path = $sat_paths[$&k]
@@ -107,8 +108,14 @@ foreach name $sat_names
   if k <> 3
     let sat_min_mv = min(sat_min_mv, margin)
   end
+  if k = 4 | k = 5
+    let sat_output_mv = min(sat_output_mv, margin)
+  end
 end
 echo "sat_min_mv = $&sat_min_mv"
+
+* The output's upward swing comes out of the bleed-2 and DAC margins.
+echo "sat_output_mv = $&sat_output_mv"
 let diff_low = cm_p_low - cm_n_low
 let vcm_low = (cm_p_low + cm_n_low)/2
 set diff_low = "$&diff_low"

@@ -12,13 +12,9 @@ XU1 s1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=1.16 pd=4.
 XU0 s0 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 
 * half-LSB unit, two LSB fingers in series
-XUHA sh1 vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
-XUHB sh vb_dac sh1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
-
-* half-LSB unit, two LSB fingers in series
 * It centres the residual left by the search, which keeps the last trial below the threshold.
-XUH1 sh_mid vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
-XUH2 sh vb_dac sh_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XUH1 sh_mid vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=1.16 pd=4.29 ps=6.58
+XUH2 sh vb_dac sh_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=0.58 pd=6.58 ps=4.29
 
 * series switches, on when d is low
 * the upper bits are wider so that their drop stays below 50 mV
