@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic model records layout extracted layout-caps layout-png system check test plots crossings clean
+.PHONY: all deps logic model records records-isolation layout extracted layout-caps layout-png system check test plots crossings clean
 
 all: logic model extracted
 
@@ -77,9 +77,16 @@ records: deps logic model extracted
 	  signoff sim records/records.toml linearity --corner $$corner --samples 0 -j 1 --out build/records/linearity_$$corner || exit 1; \
 	done
 	signoff sim records/records.toml transistor_linearity --corner tt --samples 0 -j 1 --out build/records/transistors
-	signoff sim $(SIGNOFF_CONFIG) gain --corner tt --samples 16 -j 8 --out build/records/lo_isolation
+	$(MAKE) records-isolation
 	signoff sim $(SIGNOFF_CONFIG) trim --corner tt --samples 16 -j 8 --out build/records/trim_samples
 	$(PYTHON) scripts/records.py collect
+
+# LO isolation of the gain bench's mismatch samples at every corner
+records-isolation: deps logic model extracted
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(SIGNOFF_CONFIG) gain --corner $$corner --samples 16 -j 8 --out build/records/lo_isolation_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/records.py collect-isolation
 
 clean:
 	rm -rf build

@@ -361,3 +361,96 @@ of the models configuration at tt, ss_cold and ff_hot.
        The agreement row catches the case.
      - fault ``vlo_cm_divider_half`` (``spec:model_agreement``, 3.06 dB at
        ss_cold)
+
+Review of the drawn and extracted design
+----------------------------------------
+
+The signed-off design, with its core drawn and extracted, was read as
+netlists, operating points and waveforms at the three corners, with a second
+mismatch draw, more crossings, a transistor two-tone, LO drive at 0.3 and
+0.5 V, and the comparator on mismatch samples. The plan's steps beyond the
+specification were then read by one reviewer who had the specification, the
+plan and the built circuits. N1 and N2 come from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The untrimmed offsets of the 16 tt samples of the trim and system
+       benches correlate at -0.18, so the README's claim that the
+       calibration row uses the trim row's samples was false.
+     - Serious
+     - Each row holds its own bench's draws. The README says what each
+       mismatch row holds, and no bench picks another bench's samples.
+     - rows ``trim_coverage``, ``offset_cal_mismatch`` and
+       ``offset_cal_mismatch_corners``, each over all of its own samples
+   * - G2
+     - The residual after calibration is one-sided (mean -1.6 mV over the
+       tt samples), and the comparator's offset near the end of the search
+       gives wrong decisions on half the mismatch runs.
+     - Serious
+     - A half-LSB unit in each trim_dac, set by trim_sar with done, moves the
+       result half a code step up. The comparator's offset is held by a row
+       of its own over 16 samples at every corner.
+     - rows ``offset_cal``, ``offset_cal_mismatch``,
+       ``comparator_offset_sigma``, the logic bench and the reset test
+   * - G3
+     - The model multiplied by the LO, so 0.3 V of LO moved its gain by
+       -2.5 dB where the transistors move -0.23 dB.
+     - Serious
+     - The quad is modelled as a limiting switch, tanh of the LO over a
+       switching voltage fitted from a second quad run at 0.3 V.
+     - row ``model_agreement_lo300``
+   * - G4
+     - At the crossings the gain came within 0.65 dB of its limit and the
+       cm_loop gain within 0.2 dB of its row.
+     - Serious
+     - The new input gives about 14 dB of gain, and the cm_loop pair has
+       twice its length for loop gain.
+     - rows ``gain_margin_*`` and ``cm_loop_gain_margin`` at the corners,
+       ``make crossings``
+   * - G5
+     - The noise estimate counted the output-side noise twice and took the
+       quad balanced for the whole LO cycle.
+     - Serious
+     - The estimate takes the RF-side terms through the switched quad and
+       the output-side terms at the IF averaged over 16 static LO phases,
+       each printed as F - 1. Today's circuit was recorded under it first.
+     - noise bench (``nf_dsb_db`` and ``nf_term_*``), the note on the
+       noise estimate terms
+   * - G6
+     - LO isolation reads 42.3 dB worst over 16 samples against the 40 dB
+       stretch row, while the corners read about 60 dB.
+     - Minor
+     - Isolation is recorded over 16 samples at each corner with the
+       records.
+     - ``make records`` (records/lo_isolation.csv)
+   * - G7
+     - The core was a tall column with long output trunks, 37 fF of wiring
+       on bbp and 31 fF on dp.
+     - Minor
+     - The core is drawn in three columns, the DAC sides beside the signal
+       stack.
+     - ``make layout-caps``, the note on the core floorplan
+   * - N1
+     - The noise budget could not close with a resistively terminated gate
+       and a Q = 10 ladder.
+     - Serious
+     - The ladder's last section is the driver's own series RLC, with no
+       resistor at the gate, and bleed 1 is degenerated.
+     - noise bench terms against the budget table at tt
+   * - N2
+     - The series-RLC input falls as 1/omega, which brought the spread back
+       to the 3 dB limit.
+     - Serious
+     - A MIM at each driver drain makes the tail coil resonate near 6 GHz,
+       and the quad is wider so that its source impedance lets it peak. The
+       gain bench prints the tail network's tilt.
+     - rows ``gain_spread_margin`` and ``rf_current_ratio``, gain bench
+       (``rf_tilt_db``, ``gm_drive_*_ms``)

@@ -29,13 +29,14 @@ CROSSINGS = [
     ("ff_hot_high_rc", "ff", 1.9, 85, "high"),
 ]
 
-BENCHES = ["s11", "baseband", "stability", "trim", "noise", "comparator", "startup", "gain", "system"]
+BENCHES = ["s11", "baseband", "stability", "trim", "noise", "comparator", "startup", "gain", "two_tone", "system"]
 
 # figures printed beside the rows
 FIGURES = {
     "s11": ["iref_headroom_v"],
     "stability": ["loop_dc_lo_db", "bleed2_lo_avg", "vcm_out_lo", "sat_min_mv"],
-    "trim": ["bleed2_ma", "sat_min_mv", "reserve_mv"],
+    "trim": ["bleed2_ma", "sat_min_mv", "sat_output_mv", "reserve_mv"],
+    "gain": ["rf_tilt_db", "gm_drive_3432_ms", "gm_drive_4488_ms"],
     "comparator": ["comparator_offset_mv", "resolved_1mv"],
     "startup": ["startup_settle_ns", "v_iref"],
     "system": ["settle_margin_ns", "done_after_code_ns"],

@@ -136,12 +136,12 @@ def read_csv(path):
     return rows[0], rows[1:]
 
 
-def sample_figures(folder, bench, names):
+def sample_figures(folder, bench, names, corner="tt"):
     """Figures printed by each mismatch sample of a signoff sim run, by sample number."""
     base = os.path.join(folder, "spec", bench)
     samples = {}
     for entry in sorted(os.listdir(base)) if os.path.isdir(base) else []:
-        if not entry.startswith("tt_sample_"):
+        if not entry.startswith(f"{corner}_sample_"):
             continue
         text = ""
         for log in ("run.log", "post.log"):
@@ -199,6 +199,18 @@ def linearity_plot(model_rows, transistor_rows, path):
     print(f"records: wrote {path}", flush=True)
 
 
+def collect_isolation():
+    """Gather the LO isolation of the mismatch samples at every corner into records/."""
+    out = os.path.join(ROOT, "records")
+    runs = os.path.join(ROOT, "build", "records")
+    rows = []
+    for corner in CORNERS:
+        samples = sample_figures(os.path.join(runs, f"lo_isolation_{corner}"), "gain", ["lo_isolation_db"], corner)
+        rows += [[corner, number, values["lo_isolation_db"]] for number, values in samples.items()]
+        model_bench.say(f"lo_isolation_min_{corner}_db", min(values["lo_isolation_db"] for values in samples.values()))
+    write_csv(os.path.join(out, "lo_isolation.csv"), ["corner", "sample", "lo_isolation_db"], rows)
+
+
 def collect(trim_only=False):
     """Gather the record runs under build/records into records/."""
     out = os.path.join(ROOT, "records")
@@ -218,10 +230,7 @@ def collect(trim_only=False):
         write_csv(os.path.join(out, "linearity_transistors.csv"), header, transistor_rows)
         linearity_plot(model_rows, transistor_rows, os.path.join(out, "linearity_3960.png"))
 
-        samples = sample_figures(os.path.join(runs, "lo_isolation"), "gain", ["lo_isolation_db"])
-        write_csv(os.path.join(out, "lo_isolation.csv"), ["sample", "lo_isolation_db"],
-                  [[number, values["lo_isolation_db"]] for number, values in samples.items()])
-        model_bench.say("lo_isolation_min_db", min(values["lo_isolation_db"] for values in samples.values()))
+        collect_isolation()
 
     # draw the trim record's offsets from the transistor samples
     samples = sample_figures(os.path.join(runs, "trim_samples"), "trim", ["diff_code0_mv", "diff_code63_mv"])
@@ -246,8 +255,11 @@ def collect(trim_only=False):
 
 def main():
     parser = argparse.ArgumentParser(description="records too long for CI, run as a command bench")
-    parser.add_argument("record", choices=["linearity", "transistor-linearity", "collect", "collect-trim"])
+    parser.add_argument("record", choices=["linearity", "transistor-linearity", "collect", "collect-trim", "collect-isolation"])
     args = parser.parse_args()
+    if args.record == "collect-isolation":
+        collect_isolation()
+        return
     if args.record.startswith("collect"):
         collect(trim_only=args.record == "collect-trim")
         return
