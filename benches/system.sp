@@ -37,21 +37,21 @@ ven en_s 0 pwl(0 0 21.05n 0 21.15n {vdd})
 ren en_s en 50
 
 * trim logic through bridges
-* The d_cosim delay is the routed block's latest arrival at code and done
+* The d_cosim delay is the routed block's latest arrival at code, done and half
 * after the rising edge at its clk port, at the slow Liberty corner
 * (ss_n40C_1v60, 5% late derate), with the clk driver and the clock tree:
-* clk_to_code_slow_ns = 1.4272 from scripts/flow.sh on the trim logic of
-* commit b6a74b0 (code[5]: clock root buffer, dfrtp_1, inv_1). The code
+* clk_to_code_slow_ns = 1.4584 from scripts/flow.sh on the trim logic with
+* the half bit (code[5] is the latest of the eight outputs). The code
 * then reaches the DAC switch gates 1.5 to 1.6 ns after the rising clock
 * crossing, and the strobe chain in mixer_top strobes the comparator at
-* least 4 ns later. done leaves the logic at the same edge as the last code
-* change, through the same kind of bridge.
+* least 4 ns later. done and half leave the logic at the same edge as the
+* last code change, through the same kind of bridge.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4272n)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4584n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
-atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic
-atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d] [code5 code4 code3 code2 code1 code0 done] trim_dac
+atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] trim_logic
+atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] [code5 code4 code3 code2 code1 code0 done half] trim_dac
 
 * untrimmed offset of offset_codes trim steps, positive raises bbp
 * A code step moves the differential DAC current by two LSB units, so the
@@ -72,12 +72,9 @@ cloadn bbn 0 0.5p
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
 
-* half-LSB trim bit held low through 50 Ohm
-rhalf half 0 50
-
 .control
 save v(iref) v(vdd) v(bbp) v(bbn) v(en) v(done) v(clk) v(comp) v(xdut.xpath.c5) v(xdut.xpath.c4) v(xdut.xpath.c3) v(xdut.xpath.c2) v(xdut.xpath.c1) v(xdut.xpath.c0) i(vvdd)
-save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.xpath.strobe)
+save v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(half) v(xdut.xpath.ch) v(xdut.xpath.strobe)
 tran 5p 153.4n 0 5p
 meas tran iref_avg avg v(iref) from=100n to=115n
 meas tran vdd_avg avg v(vdd) from=100n to=115n
@@ -109,8 +106,10 @@ let code3 = v(code3)
 let code2 = v(code2)
 let code1 = v(code1)
 let code0 = v(code0)
+let half = v(half)
+let ch = v(xdut.xpath.ch)
 let strobe = v(xdut.xpath.strobe)
 let isup = -i(vvdd)
-write system.raw vout vcm en done clk comp c5 c4 c3 c2 c1 c0 code5 code4 code3 code2 code1 code0 strobe isup
+write system.raw vout vcm en done clk comp c5 c4 c3 c2 c1 c0 ch code5 code4 code3 code2 code1 code0 half strobe isup
 .endc
 .end

@@ -16,12 +16,12 @@ set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]
 puts [format "SLACK_RESULT setup %.4f hold %.4f" [expr {$setup * 1e9}] [expr {$hold * 1e9}]]
 
-# Latest arrival at code and done after the rising edge at the clk port,
+# Latest arrival at code, done and half after the rising edge at the clk port,
 # with the clk driver, the clock tree and the late derate. The system bench
 # takes the slow corner's figure as its d_cosim delay.
 set latest ""
 set outputs 0
-foreach end [find_timing_paths -to [get_ports {code[*] done}] -path_delay max \
+foreach end [find_timing_paths -to [get_ports {code[*] done half}] -path_delay max \
         -group_path_count 100 -endpoint_path_count 1] {
     set arrival [$end data_arrival_time]
     puts [format "clock to output: %s %.4f ns" [get_full_name [[$end vertex] pin]] [expr {$arrival * 1e9}]]
@@ -30,7 +30,7 @@ foreach end [find_timing_paths -to [get_ports {code[*] done}] -path_delay max \
     }
     incr outputs
 }
-if {$outputs != 7} {
-    error "found timed paths to $outputs of the 7 outputs"
+if {$outputs != 8} {
+    error "found timed paths to $outputs of the 8 outputs"
 }
 puts [format "CLK_TO_OUTPUT_RESULT %.4f" [expr {$latest * 1e9}]]

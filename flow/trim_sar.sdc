@@ -14,12 +14,12 @@ set_timing_derate -late 1.05
 
 # port drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n en comp}]
-set_load 0.005 [get_ports {code[*] done}]
+set_load 0.005 [get_ports {code[*] done half}]
 
 # The comparator in mixer_top strobes after the falling clock edge, through
 # four sky130_fd_sc_hd__clkdlybuf4s50_1 and a clkinv_4 that take their clock
-# from the clk pin, not from this block's clock tree. So comp, code and done
-# are timed against the rising edge at the clk port itself (no reference
+# from the clk pin, not from this block's clock tree. So comp, code, done
+# and half are timed against the rising edge at the clk port itself (no reference
 # pin), and the tree's insertion delay counts against them. The figures
 # below are from the system and comparator benches at tt, ss_cold and
 # ff_hot, as the note on strobe timing records.
@@ -38,11 +38,11 @@ set_input_delay -clock clk -min 6.0 [get_ports comp]
 
 # The trim DAC needs 4 ns from the code at its switch gates to the earliest
 # strobe at 6.14 ns. The kit buffers in front of the gates take at most
-# 0.11 ns (ss_cold), and the budget allows 0.2 ns for them. So code and done
-# must be valid 6.14 - 4.0 - 0.2 = 1.94 ns after the rising edge at the
+# 0.11 ns (ss_cold), and the budget allows 0.2 ns for them. So code, done
+# and half must be valid 6.14 - 4.0 - 0.2 = 1.94 ns after the rising edge at the
 # port, and the output delay is 10.0 - 1.94 = 8.06 ns.
-set_output_delay -clock clk -max 8.06 [get_ports {code[*] done}]
-set_output_delay -clock clk -min 0.0 [get_ports {code[*] done}]
+set_output_delay -clock clk -max 8.06 [get_ports {code[*] done half}]
+set_output_delay -clock clk -min 0.0 [get_ports {code[*] done half}]
 
 # en enters a synchroniser, and rst_n releases only in the idle state,
 # where every register already holds its reset value.

@@ -23,8 +23,11 @@ SYSTEM_RF_START = 123e-9
 SYSTEM_CLOCK_PERIOD = 10e-9
 # code at the DAC switch gates, the kit buffer outputs in mixer_top
 SYSTEM_CODE_BITS = ("c5", "c4", "c3", "c2", "c1", "c0")
-# code at the dac_bridge outputs, where it leaves the trim logic beside done
-SYSTEM_CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0")
+# half-LSB bit at its DAC switch gate
+SYSTEM_HALF_BIT = "ch"
+# code and half at the dac_bridge outputs, where they leave the trim logic beside done
+SYSTEM_CODE_PINS = ("code5", "code4", "code3", "code2", "code1", "code0", "half")
+SYSTEM_HALF_PIN = "half"
 LO_PERIOD = 1 / 3.96e9
 
 # gain bench timing, as placed in benches/gain.sp
@@ -75,32 +78,32 @@ def crossing(time, values, level, rising=True, after=0.0):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def code_at(plot, time, moment, half):
+def code_at(plot, time, moment, level):
     """The trim code that the buffered code bits hold at a moment."""
     code = 0
     for bit in SYSTEM_CODE_BITS:
-        code = 2 * code + int(np.interp(moment, time, plot[bit].real) > half)
+        code = 2 * code + int(np.interp(moment, time, plot[bit].real) > level)
     return code
 
 
-def search_decisions(plot, time, half, t_en, t_done):
+def search_decisions(plot, time, level, t_en, t_done):
     """Each search decision as (trial code, output at the end of the trial, bit kept), bit 5 first.
 
     The decisions are the six rising clock edges before done. The output is
     averaged over the eight LO periods before each edge, where the trial has
     had its longest time to settle.
     """
-    edges = rising_edges(time, plot["clk"].real, half, t_en, t_done)
+    edges = rising_edges(time, plot["clk"].real, level, t_en, t_done)
     if len(edges) < len(SYSTEM_CODE_BITS):
         raise measure.MeasureError(f"{len(edges)} clock edges between en and done, fewer than the code bits")
     edges = edges[-len(SYSTEM_CODE_BITS):]
     after = edges[1:] + [t_done + 1e-9]
     decisions = []
     for rank, (edge, later) in enumerate(zip(edges, after)):
-        trial = code_at(plot, time, edge - 0.1e-9, half)
+        trial = code_at(plot, time, edge - 0.1e-9, level)
         output = measure.mean(time, plot["vout"].real, edge - 8 * LO_PERIOD, edge)
         mask = 1 << (len(SYSTEM_CODE_BITS) - 1 - rank)
-        kept = bool(code_at(plot, time, later - 0.1e-9, half) & mask)
+        kept = bool(code_at(plot, time, later - 0.1e-9, level) & mask)
         decisions.append((trial, output, kept))
     return decisions
 
@@ -174,6 +177,26 @@ def comp_after_clock(time, clk, comp, strobe, level, start, stop, period=SYSTEM_
     return delays
 
 
+def done_after_code(time, pins, t_done, level):
+    """Time from the last change of any code pin to done, and refuse a change after done."""
+    latest = last_change(time, pins, level)
+    if latest is None:
+        raise measure.MeasureError("the code never changes")
+    if latest > t_done + 0.2e-9:
+        raise measure.MeasureError(f"code changed at {latest * 1e9:.2f} ns, after done at {t_done * 1e9:.2f} ns")
+    return t_done - latest
+
+
+def check_half(time, half, t_en, t_done, level):
+    """Refuse a half bit that is high during the search or not high after done."""
+    during = np.asarray(half)[(time > t_en) & (time < t_done - 0.2e-9)]
+    if during.size and np.max(during) > level:
+        raise measure.MeasureError("half is high during the search")
+    rise = crossing(time, half, level, rising=True, after=t_en)
+    if rise is None or abs(rise - t_done) > 0.2e-9:
+        raise measure.MeasureError("half does not rise with done")
+
+
 def post_gain():
     gains = []
     for band in BANDS_MHZ:
@@ -202,57 +225,53 @@ def post_system():
     plot = raw.last(os.path.join(folder(), "system.raw"))
     time = plot["time"].real
     vdd = supply()
-    half = vdd / 2
+    level = vdd / 2
 
     # calibration time
-    t_en = crossing(time, plot["en"].real, half)
-    t_done = crossing(time, plot["done"].real, half)
+    t_en = crossing(time, plot["en"].real, level)
+    t_done = crossing(time, plot["done"].real, level)
     if t_en is None or t_done is None:
         raise measure.MeasureError("en or done never rises")
     say("cal_time_ns", 1e9 * (t_done - t_en))
 
     # done and the last code change
-    # The trim logic raises done at the clock edge of the bit-0 decision,
-    # which is the edge of the last code change when that decision clears
-    # bit 0 and one period after it when it keeps bit 0. Both are timed at
-    # the dac_bridge outputs, where they leave the logic together, so the
-    # figure reads 0 or one period; the kit buffers in front of the DAC add
-    # their own delay to the code only.
+    # The trim logic raises done and half together at the clock edge of the
+    # bit-0 decision, so the last change of any code pin is at that edge and
+    # the figure reads 0. Both are timed at the dac_bridge outputs, where they
+    # leave the logic together. The kit buffers in front of the DAC add their
+    # own delay to the code only.
     pins = [plot[pin].real for pin in SYSTEM_CODE_PINS]
-    last_code = last_change(time, pins, half)
-    if last_code is None:
-        raise measure.MeasureError("the code never changes")
-    say("done_after_code_ns", 1e9 * (t_done - last_code))
-    if last_code > t_done + 0.2e-9:
-        raise measure.MeasureError(f"code changed at {last_code * 1e9:.2f} ns, after done at {t_done * 1e9:.2f} ns")
+    say("done_after_code_ns", 1e9 * done_after_code(time, pins, t_done, level))
+    check_half(time, plot[SYSTEM_HALF_PIN].real, t_en, t_done, level)
 
     # settling time left before each strobe
     # from the last code change at the DAC switch gates (kit buffer outputs)
     # to the strobe at the latch's own clock node, after the delay chain
-    bits = [plot[bit].real for bit in SYSTEM_CODE_BITS]
+    bits = [plot[bit].real for bit in (*SYSTEM_CODE_BITS, SYSTEM_HALF_BIT)]
     strobe = plot["strobe"].real
-    margins = settle_margins(time, strobe, bits, half, t_en, t_done)
+    margins = settle_margins(time, strobe, bits, level, t_en, t_done)
     if not margins:
         raise measure.MeasureError("no strobe follows a code change during calibration")
     say("settle_margin_ns", 1e9 * min(margins))
 
     # strobe chain delay, from the falling clock crossing to the strobe
-    clock_fall = crossing(time, plot["clk"].real, half, rising=False, after=t_en)
-    first_strobe = None if clock_fall is None else crossing(time, strobe, half, rising=True, after=clock_fall)
+    clock_fall = crossing(time, plot["clk"].real, level, rising=False, after=t_en)
+    first_strobe = None if clock_fall is None else crossing(time, strobe, level, rising=True, after=clock_fall)
     if first_strobe is None:
         raise measure.MeasureError("no strobe follows a falling clock edge after en")
     say("strobe_delay_ns", 1e9 * (first_strobe - clock_fall))
 
     # comp after the rising edge before its strobe, sampled one period later
-    delays = comp_after_clock(time, plot["clk"].real, plot["comp"].real, strobe, half, t_en, t_done)
+    delays = comp_after_clock(time, plot["clk"].real, plot["comp"].real, strobe, level, t_en, t_done)
     if delays:
         say("comp_after_clk_ns", 1e9 * max(delays))
     else:
         print("comp did not change during calibration, so comp_after_clk_ns has no value", flush=True)
 
     # trial codes and decisions against the settled output
-    # A bit is dropped when the comparator finds the output above zero.
-    decisions = search_decisions(plot, time, half, t_en, t_done)
+    # A bit is dropped when the comparator finds the output above zero. The
+    # half bit rises after the bit-0 decision, so it is no decision.
+    decisions = search_decisions(plot, time, level, t_en, t_done)
     for rank, (trial, _, _) in enumerate(decisions):
         say(f"trial_code_bit{len(decisions) - 1 - rank}", trial)
     say("wrong_decisions", sum(kept == (output > 0) for _, output, kept in decisions))
@@ -261,7 +280,8 @@ def post_system():
     start, stop = SYSTEM_OFFSET_WINDOW
     if t_done > start:
         raise measure.MeasureError("done rises after the offset window opens")
-    say("final_code", code_at(plot, time, start, half))
+    say("final_code", code_at(plot, time, start, level))
+    say("final_half", int(np.interp(start, time, plot[SYSTEM_HALF_BIT].real) > level))
     say("offset_mv", 1e3 * measure.mean(time, plot["vout"].real, start, stop))
     say("vcm_v", measure.mean(time, plot["vcm"].real, start, stop))
 

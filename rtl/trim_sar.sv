@@ -6,7 +6,8 @@ module trim_sar (
     input  logic       en,
     input  logic       comp,
     output logic [5:0] code,
-    output logic       done
+    output logic       done,
+    output logic       half
 );
 
     localparam logic [5:0] MSB_TRIAL = 6'b100000;
@@ -53,6 +54,16 @@ module trim_sar (
                 done  <= trial == 6'b000001;
             end
         end
+    end
+
+    // raise half with done
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            half <= 1'b0;
+        else if (start && !idle)
+            half <= 1'b0;
+        else if (start || busy)
+            half <= trial == 6'b000001;
     end
 
 endmodule

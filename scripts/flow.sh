@@ -56,10 +56,10 @@ for corner in slow fast; do
     echo "flow: $corner setup $setup ns, hold $hold ns"
     eval slack_$corner=$(worst $setup $hold)
 
-    # latest code or done arrival after the rising edge at the clk port
+    # latest code, done or half arrival after the rising edge at the clk port
     output=$(sed -n 's/^CLK_TO_OUTPUT_RESULT \([0-9.][0-9.]*\)$/\1/p' $work/slack_$corner.log)
     [ -n "$output" ] || { echo "flow: no clock-to-output figure at $corner, see $work/slack_$corner.log"; exit 1; }
-    echo "flow: $corner clock to code or done $output ns"
+    echo "flow: $corner clock to code, done or half $output ns"
     eval clk_to_code_$corner=$output
 done
 

@@ -66,3 +66,36 @@ def test_too_few_edges_refused():
     plot, _ = search_trace(0)
     with pytest.raises(post.measure.MeasureError):
         post.search_decisions(plot, plot["time"].real, VDD / 2, 80e-9, T_DONE)
+
+
+def step_wave(time, moment, low=0.0, high=VDD):
+    return np.where(time >= moment, high, low)
+
+
+def test_done_after_code_counts_half():
+    print("done after code: bit 0 kept a period before done, half rising with done")
+    time = np.arange(0.0, 130e-9, 50e-12)
+    code0 = step_wave(time, 93.2e-9)
+    half = step_wave(time, T_DONE)
+    assert post.done_after_code(time, [code0], T_DONE, VDD / 2) == pytest.approx(10e-9, abs=0.1e-9)
+    assert post.done_after_code(time, [code0, half], T_DONE, VDD / 2) == pytest.approx(0.0, abs=0.1e-9)
+    assert post.done_after_code(time, [half, code0], T_DONE, VDD / 2) == pytest.approx(0.0, abs=0.1e-9)
+
+
+def test_done_after_code_refuses_late_or_missing_change():
+    print("done after code: a change 5 ns after done, and no change at all")
+    time = np.arange(0.0, 130e-9, 50e-12)
+    with pytest.raises(post.measure.MeasureError):
+        post.done_after_code(time, [step_wave(time, T_DONE + 5e-9)], T_DONE, VDD / 2)
+    with pytest.raises(post.measure.MeasureError):
+        post.done_after_code(time, [np.zeros_like(time)], T_DONE, VDD / 2)
+
+
+def test_half_checked_against_done():
+    print("half: with done, a period early, never")
+    time = np.arange(0.0, 130e-9, 50e-12)
+    post.check_half(time, step_wave(time, T_DONE), T_EN, T_DONE, VDD / 2)
+    with pytest.raises(post.measure.MeasureError):
+        post.check_half(time, step_wave(time, T_DONE - 10e-9), T_EN, T_DONE, VDD / 2)
+    with pytest.raises(post.measure.MeasureError):
+        post.check_half(time, np.zeros_like(time), T_EN, T_DONE, VDD / 2)

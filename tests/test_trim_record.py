@@ -129,3 +129,20 @@ def test_parameter_file_parsed_and_refused():
         trim_record.shifted_card(CARD.replace("v_os0=-0.0677 ", ""))
     with pytest.raises(trim_record.RecordError):
         trim_record.parse_params(CARD.replace(".param vdd=1.8\n", ""))
+
+
+def test_half_output_added_to_deck():
+    print("deck: half added after done on the trim logic and its bridge, refused when absent")
+    with open(trim_record.DECK) as handle:
+        original = handle.read()
+    text = trim_record.with_half_output(original)
+    logic = [line for line in text.splitlines() if line.startswith("atrim ")]
+    bridge = [line for line in text.splitlines() if line.startswith("atrim_out ")]
+    assert logic == ["atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] "
+                     "trim_logic"]
+    assert bridge == ["atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] "
+                      "[code5 code4 code3 code2 code1 code0 done half] trim_dac"]
+    with pytest.raises(trim_record.RecordError):
+        trim_record.with_half_output(original.replace("atrim_out", "* atrim_out"))
+    with pytest.raises(trim_record.RecordError):
+        trim_record.with_half_output("atrim [a] [b done_d] trim_logic\n")

@@ -10,8 +10,9 @@ module trim_sar_reset_tb;
     logic       comp = 1'bx;
     logic [5:0] code;
     logic       done;
-    logic [6:0] outputs;
-    logic [6:0] unknown = 7'b0;
+    logic       half;
+    logic [7:0] outputs;
+    logic [7:0] unknown = 8'b0;
     int         unknown_outputs;
     int         bit_index;
 
@@ -21,14 +22,15 @@ module trim_sar_reset_tb;
         .en    (en),
         .comp  (comp),
         .code  (code),
-        .done  (done)
+        .done  (done),
+        .half  (half)
     );
 
-    assign outputs = {code, done};
+    assign outputs = {code, done, half};
 
     // Mark every output bit that is unknown now
     task automatic sample();
-        for (bit_index = 0; bit_index < 7; bit_index++)
+        for (bit_index = 0; bit_index < 8; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                 unknown[bit_index] = 1'b1;
     endtask
@@ -39,7 +41,7 @@ module trim_sar_reset_tb;
         #2;
         if ((^outputs) !== 1'bx) begin
             $display("reset test: outputs were known before reset, so the test proves nothing");
-            $display("RESET_RESULT unknown_outputs 7");
+            $display("RESET_RESULT unknown_outputs 8");
             $finish;
         end
         $display("reset test: outputs unknown before reset");
@@ -66,9 +68,9 @@ module trim_sar_reset_tb;
         end
 
         unknown_outputs = 0;
-        for (bit_index = 0; bit_index < 7; bit_index++)
+        for (bit_index = 0; bit_index < 8; bit_index++)
             unknown_outputs += unknown[bit_index];
-        $display("reset test: code %b, done %b", code, done);
+        $display("reset test: code %b, done %b, half %b", code, done, half);
         $display("RESET_RESULT unknown_outputs %0d", unknown_outputs);
         $finish;
     end

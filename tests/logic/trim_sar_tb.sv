@@ -17,6 +17,7 @@ module trim_sar_tb;
     logic       comp = 1'b0;
     logic [5:0] code;
     logic       done;
+    logic       half;
 
     real offset_mv = 0.0;
     int  failures = 0;
@@ -28,28 +29,29 @@ module trim_sar_tb;
         .en    (en),
         .comp  (comp),
         .code  (code),
-        .done  (done)
+        .done  (done),
+        .half  (half)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    function automatic real output_mv(input logic [5:0] value);
-        return offset_mv + LSB_MV * value;
+    function automatic real output_mv(input logic [5:0] value, input logic half_step);
+        return offset_mv + LSB_MV * value + 0.5 * LSB_MV * half_step;
     endfunction
 
     // Strobe the model's output sign on every falling edge
-    always @(negedge clk) comp <= output_mv(code) > 0.0;
+    always @(negedge clk) comp <= output_mv(code, half) > 0.0;
 
     function automatic void fail(input string message);
         failures++;
         if (failures <= 20)
-            $display("FAIL at %0.1f ns: %s (offset %0.3f mV, code %b, done %b)",
-                     $realtime, message, offset_mv, code, done);
+            $display("FAIL at %0.1f ns: %s (offset %0.3f mV, code %b, done %b, half %b)",
+                     $realtime, message, offset_mv, code, done, half);
     endfunction
 
     // Check the idle state
     task automatic check_idle(input string where);
-        if (code !== 6'b100000 || done !== 1'b0)
+        if (code !== 6'b100000 || done !== 1'b0 || half !== 1'b0)
             fail({"not idle ", where});
     endtask
 
@@ -67,13 +69,13 @@ module trim_sar_tb;
     // Check the final code against the model
     task automatic check_code(input string where);
         real at_code;
-        at_code = output_mv(code);
-        if (output_mv(6'd0) > 0.0) begin
+        at_code = output_mv(code, half);
+        if (output_mv(6'd0, 1'b0) > 0.0) begin
             if (code !== 6'd0) fail({"code not 0 above range ", where});
-        end else if (output_mv(6'd63) < 0.0) begin
+        end else if (output_mv(6'd63, 1'b0) < 0.0) begin
             if (code !== 6'd63) fail({"code not 63 below range ", where});
-        end else if (at_code > LSB_MV || at_code < -LSB_MV) begin
-            fail({"output more than one LSB from zero ", where});
+        end else if (at_code > 0.5 * LSB_MV + 1e-9 || at_code <= -0.5 * LSB_MV) begin
+            fail({"output more than half an LSB from zero ", where});
         end
     endtask
 
@@ -94,7 +96,8 @@ module trim_sar_tb;
         for (edge_count = 1; edge_count <= WINDOW; edge_count++) begin
             @(posedge clk);
             #1;
-            if ((^{code, done}) === 1'bx) fail({"unknown output ", where});
+            if ((^{code, done, half}) === 1'bx) fail({"unknown output ", where});
+            if (half !== done) fail({"half differs from done ", where});
             if (code !== previous) last_change = edge_count;
             previous = code;
             if (done === 1'b0) done_seen_low = 1'b1;
@@ -120,7 +123,7 @@ module trim_sar_tb;
         repeat (6) begin
             @(posedge clk);
             #1;
-            if (code !== kept || done !== 1'b1) fail({"result lost after en fell ", where});
+            if (code !== kept || done !== 1'b1 || half !== 1'b1) fail({"result lost after en fell ", where});
         end
     endtask
 
