@@ -1,0 +1,35 @@
+# Comparator offset sigma at ff_hot
+
+The comparator_offset_sigma row holds the input offset of the comparator chain (offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top) to a sigma of 1.0 mV over 16 mismatch samples at each corner. The row misses at ff_hot and at tt on the schematic.
+
+## Results
+
+The figures are from `signoff sim signoff/majorband.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 16 -j 2`.
+
+| Corner | Sigma | Lowest sample | Highest sample | Row |
+| --- | --- | --- | --- | --- |
+| tt | 1.09 mV | -1.91 mV | 2.77 mV | missed |
+| ss_cold | 1.00 mV | -1.59 mV | 2.76 mV | met |
+| ff_hot | 1.23 mV | -2.30 mV | 2.75 mV | missed |
+
+## Bench
+
+benches/comparator_offset.sp closes a tracking loop around the chain. The differential input is the voltage on a 1 pF capacitor, which a behavioural current source moves down while comp is high and up while it is low. The move starts at 1 mV a clock period and shrinks by a factor of 0.9 every period, so the input closes in on the trip point within about 10 periods and then dithers across it by less than 0.06 mV. The figure is the mean input over the last eight periods of a 420 ns run, which takes about 13 s at tt. Because the input crosses the trip point in both directions, the hysteresis cancels as it does in the ramps of the comparator bench. A trip point beyond about 9 mV is out of reach, so comp stops moving and the bench prints no figure.
+
+The two benches hold the same instances in the same order and draw the same samples. At tt they agree within the 0.1 mV ramp step of the comparator bench.
+
+| Sample (tt) | comparator bench | comparator_offset bench |
+| --- | --- | --- |
+| nominal | 0.05 mV | 0.00 mV |
+| 1 | 1.20 mV | 1.11 mV |
+| 2 | 2.85 mV | 2.77 mV |
+| 3 | 0.80 mV | 0.77 mV |
+| 4 | 0.40 mV | 0.32 mV |
+
+## Cause
+
+The preamp input pair is sized for about 0.75 mV of sigma (W·L of 30 um^2 a device), and the latch offset, divided by the preamp gain of about 7, adds to it. At ff_hot the res_high_po loads are low and the pair runs hot, so the preamp gain falls and more of the latch offset reaches the input. The split between the pair and the latch has not been measured. You can measure it by running the bench with the mismatch of one block switched off at a time.
+
+## Proposed fix
+
+The circuit has not been changed. The input pair should grow to about twice its area (four fingers of w=15 l=1 a side instead of two), which cuts its share of the sigma by a factor of 1.4 at the same current density. The pair's gate capacitance sets most of the lowpass pole near 205 MHz, so the offset_lowpass resistors must then be shortened to keep the pole, and the 4 ns settle margin of the system bench must be checked again. If the latch share turns out to dominate at ff_hot, a larger preamp load for more gain is the better change.
