@@ -22,7 +22,7 @@ xdly3 strobe_d2 0 0 vdd vdd strobe_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdly4 strobe_d3 0 0 vdd vdd strobe_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xclkinv strobe_d4 0 0 vdd vdd strobe sky130_fd_sc_hd__clkinv_4
 
-* mixer output stand-in, 667 Ohm loads and 0.5 pF per side
+* mixer output stand-in, 460 Ohm loads and 0.5 pF per side
 * Each side carries half of the difference, in mV. The ramp finds the trip
 * points. Each 1 mV decision then follows a step of the input, which lies
 * t_code after the rising clock crossing: that is where the system bench's
@@ -48,8 +48,8 @@ vsiden inn 0 pwl(0 {vn(-6)} 20n {vn(-6)} 1220n {vn(6)} 2420n {vn(-6)}
 + {2530n+t_code} {vn(-1)} {2530.1n+t_code} {vn(-30)} {2540n+t_code} {vn(-30)} {2540.1n+t_code} {vn(1)}
 + {2550n+t_code} {vn(1)} {2550.1n+t_code} {vn(30)} {2560n+t_code} {vn(30)} {2560.1n+t_code} {vn(-1)}
 + {2570n+t_code} {vn(-1)} {2570.1n+t_code} {vn(-30)} {2580n+t_code} {vn(-30)} {2580.1n+t_code} {vn(1)})
-rsp inp bbp 667
-rsn inn bbn 667
+rsp inp bbp 460
+rsn inn bbn 460
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 

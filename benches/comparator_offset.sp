@@ -35,11 +35,11 @@ rtrack track 0 1e12
 btrack 0 track i={c_track*move0/period} * (time > t_search ? exp(ln(shrink)*(time - t_search)/period) : 0)
 + * (-tanh((v(comp) - vdd/2)/0.05))
 
-* mixer output stand-in, 667 Ohm loads and 0.5 pF per side
+* mixer output stand-in, 460 Ohm loads and 0.5 pF per side
 bsidep inp 0 v={vcm} + 0.5*v(track)
 bsiden inn 0 v={vcm} - 0.5*v(track)
-rsp inp bbp 667
-rsn inn bbn 667
+rsp inp bbp 460
+rsn inn bbn 460
 cbbp bbp 0 0.5p
 cbbn bbn 0 0.5p
 

@@ -1,14 +1,14 @@
 # majorband-mixer
 
-majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY130 that converts UWB band group 1 (LO at 3.432, 3.960 or 4.488 GHz) to zero IF. Two current-bleeding pairs let the switching quad run at a third of the driver current, so the loads drop little DC while the driver keeps its transconductance. A 6-bit DAC inside the second bleeding pair trims the baseband offset, and a SAR search in synthesisable SystemVerilog sets it at start-up from a StrongARM comparator on the outputs.
+majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY130 that converts UWB band group 1 (LO at 3.432, 3.960 or 4.488 GHz) to zero IF. Two current-bleeding pairs let the switching quad run at two thirds of the driver current and the loads at less than that, so the loads drop little DC while the driver keeps its transconductance. The RF ladder ends in the driver's own series resonator, so the gate sees the passive voltage gain of the match and no resistor terminates it. A coil and a MIM between each driver drain and its quad pair resonate near 6 GHz and lift the RF current toward the top band. A 6-bit DAC inside the second bleeding pair trims the baseband offset, with a half-LSB unit that centres the result, and a SAR search in synthesisable SystemVerilog sets it at start-up from a StrongARM comparator on the outputs.
 
 ```
  rfp/rfn 100 Ohm --> rf_match --> driver pair --> tail_coils --> quad --> loads --> bbp/bbn
-                     ladder, Ls      | bleed 1                    | LO     | bleed 2, trim_dac
+                     ladder, Lg, Ls  | bleed 1      coil, MIM      | LO     | bleed 2, trim_dac
  lop/lon 50 Ohm  --> lo_coupling ----------------------------------+        | cm_loop
                                                                             v
                      comp <-- strongarm_latch <-- preamp <-- offset_lowpass
- iref --> bias_mirror --> every bias          code[5:0] <-- trim_sar <-- clk, en, rst_n, comp
+ iref --> bias_mirror --> every bias     code[5:0], half <-- trim_sar <-- clk, en, rst_n, comp
 ```
 
 ## Results
@@ -108,9 +108,10 @@ Both commands install the Python packages of requirements.txt, build the co-simu
 | clk | in | 10 ns calibration clock |
 | comp | out | comparator decision, to trim_sar |
 | code[5:0] | in | trim code from trim_sar |
+| half | in | half-LSB trim from trim_sar, high with done |
 | vdd, vss | supply | 1.8 V |
 
-trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through a two-flop synchroniser) and comp, and drives code[5:0] and done. A rising edge of the synchronised en starts a search. done rises with the bit-0 decision, at most 90 ns after en, and the code and done then hold, whatever en does, until the next rising edge of en or a reset.
+trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through a two-flop synchroniser) and comp, and drives code[5:0], half and done. A rising edge of the synchronised en starts a search. done rises with the bit-0 decision, at most 90 ns after en, and half rises with it, which moves the output up by half a code step. The search keeps the last trial below zero, so the half step centres the residual. The code, half and done then hold, whatever en does, until the next rising edge of en or a reset. half is low after reset and throughout a search.
 
 ## Start-up and calibration
 
@@ -183,7 +184,7 @@ The picture below is made by `make layout-png` from the built layout.
 
 ## Model
 
-model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`). The RF input x passes a cubic a1·x + a3·x³, held at its peak beyond the point where its slope reaches zero, and is multiplied by the LO normalised to its nominal 0.8 V differential peak. The product and the offset pass one output pole. The offset is v_os0 plus one step for each code bit, so the DAC's departure from binary weights is kept. a1 and a3 are given at the three band centres and interpolated in the LO frequency.
+model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`). The RF input x passes a cubic a1·x + a3·x³, held at its peak beyond the point where its slope reaches zero, and is multiplied by the quad's limiting switch, tanh(v_lo/v_sw) of the LO voltage v_lo, divided by the fundamental of that switch at the nominal 0.8 V differential peak. At the nominal drive the conversion is the fitted one, and a weaker LO costs only what the switch loses. The product and the offset pass one output pole. The offset is v_os0 plus one step for each code bit, so the DAC's departure from binary weights is kept. a1 and a3 are given at the three band centres and interpolated in the LO frequency.
 
 The model bench (scripts/model_bench.py) fits the model at each corner from block simulations of its own (benches/model):
 
@@ -191,11 +192,11 @@ The model bench (scripts/model_bench.py) fits the model at each corner from bloc
 |---|---|
 | offset | offset at codes 0, 1, 2, 4, 8, 16, 32 and 63 with the LO running, output common mode, quad tail voltages |
 | rf | RF current per side into the held quad tails from an .ac at the band centres, and its third-order term from two tones at -20 dBm |
-| quad | conversion from two tones of tail current (80 uA each) to the output, with the LO running, and its third-order term |
+| quad | conversion from two tones of tail current (300 uA each, near a -25 dBm tone) to the output, with the LO running, and its third-order term, and a second run at 0.3 V of LO that fits v_sw |
 | baseband | output pole and load resistance with the quad switched |
-| gain | the whole circuit at 3.960 GHz, RF at -30 dBm, for the comparison only |
+| gain | the whole circuit at 3.960 GHz, RF at -30 dBm, with 0.4 and 0.3 V of LO, for the comparison only |
 
-The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), and the lower resistor of the quad gate common-mode divider at half its length (caught by model_agreement, see the design note on model agreement). The model is then run with two tones at -30, -25 and -20 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm. The bench prints the fitted card, iip3_dbm and gain_delta_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
+The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), and the lower resistor of the quad gate common-mode divider at half its length (caught by model_agreement, see the design note on model agreement). The model is then run with two tones at -40, -35 and -30 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm at both LO drives. The bench prints the fitted card, iip3_dbm, gain_delta_db and gain_delta_lo300_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
 
 ## Records
 
