@@ -4,12 +4,17 @@
 # m1 device straps, m2 stubs and a band of m3 buses above and below, and m4
 # trunks join the rows.
 
-# driver, bleed 1 and load sizes
-# A resize changes these and cells/mixer_core.spice together. Units are
-# counted per side, and the fingers of a unit share one gate.
-set size(driver) {w 3 l 0.15 nf 10 units 2}
-set size(bleed1) {w 2 l 0.15 nf 10 units 2}
-set size(load)   {w 2.85 l 9.69}
+# device sizes
+# A resize changes these and cells/mixer_core.spice or cells/trim_dac.spice
+# together. Units are counted per side, and the fingers of a unit share one
+# gate. The quad has two units a device.
+set size(driver) {w 2 l 0.15 nf 8 units 2}
+set size(bleed1) {w 2 l 0.15 nf 4 units 2}
+set size(quad)   {w 4 l 0.15 nf 3}
+set size(bleed2) {w 5 l 0.25 nf 6 units 2}
+set size(dac)    {w 4 l 1}
+set size(load)   {w 2.85 l 7.1}
+set size(degen)  {w 2.85 l 2.2}
 
 snap internal
 drc off
@@ -89,11 +94,13 @@ proc tap {type x1 x2 y} {
 # the last finger that joins the two bars.
 dict with size(driver) {set shape(drv) [unit_shape mc_drv n $w $l $nf]}
 dict with size(bleed1) {set shape(bl1) [unit_shape mc_bl1 p $w $l $nf]}
-set shape(quad) {cell mc_quad h 400 sp 96  nf 2  ptop {432 478} pbot {-478 -432} style multi}
-set shape(bl2)  {cell mc_bl2  h 500 sp 108 nf 4  ptop {541 587} pbot {-587 -541} style multi}
-set shape(dac16) {cell mc_dac16 h 200 sp 258 nf 16 pbot {-287 -241} style strips}
-set shape(dac15) {cell mc_dac15 h 200 sp 258 nf 15 pbot {-287 -241} style strips slot 4120}
-set shape(dach) {cell mc_dach h 200 sp 258 nf 2 pbot {-287 -241} style series slot 680}
+dict with size(quad) {set shape(quad) [unit_shape mc_quad n $w $l $nf]}
+dict with size(bleed2) {set shape(bl2) [unit_shape mc_bl2 p $w $l $nf]}
+set hdac [expr {round([dict get $size(dac) w]*100)}]
+set pdac [list [expr {-$hdac-87}] [expr {-$hdac-41}]]
+set shape(dac16) [dict create cell mc_dac16 h $hdac sp 258 nf 16 pbot $pdac style strips]
+set shape(dac15) [dict create cell mc_dac15 h $hdac sp 258 nf 15 pbot $pdac style strips slot 4120]
+set shape(dach) [dict create cell mc_dach h $hdac sp 258 nf 2 pbot $pdac style series slot 680]
 set shape(sw4)  {cell mc_sw4  h 400 sx 44  bot {-29 29 -487 -441} style switch}
 set shape(sw2)  {cell mc_sw2  h 200 sx 44  bot {-29 29 -287 -241} style switch}
 set shape(sw1)  {cell mc_sw1  h 100 sx 44  bot {-29 29 -187 -141} style switch}
@@ -102,11 +109,13 @@ set shape(sw05) {cell mc_sw05 h 50  sx 44  bot {-29 29 -137 -91}  style switch}
 # draw the device cells
 dict with size(driver) {device mc_drv nfet_01v8 [list w $w l $l nf $nf guard 0]}
 dict with size(bleed1) {device mc_bl1 pfet_01v8 [list w $w l $l nf $nf guard 0]}
-device mc_quad nfet_01v8 {w 4 l 0.15 nf 2 guard 0}
-device mc_bl2  pfet_01v8 {w 5 l 0.25 nf 4 guard 0}
-device mc_dac16 pfet_01v8 {w 2 l 1 nf 16 guard 0}
-device mc_dac15 pfet_01v8 {w 2 l 1 nf 15 guard 0}
-device mc_dach pfet_01v8 {w 2 l 1 nf 2 guard 0}
+dict with size(quad) {device mc_quad nfet_01v8 [list w $w l $l nf $nf guard 0]}
+dict with size(bleed2) {device mc_bl2 pfet_01v8 [list w $w l $l nf $nf guard 0]}
+dict with size(dac) {
+    device mc_dac16 pfet_01v8 [list w $w l $l nf 16 guard 0]
+    device mc_dac15 pfet_01v8 [list w $w l $l nf 15 guard 0]
+    device mc_dach pfet_01v8 [list w $w l $l nf 2 guard 0]
+}
 device mc_sw4  pfet_01v8 {w 4 l 0.15 nf 1 guard 0}
 device mc_sw2  pfet_01v8 {w 2 l 0.15 nf 1 guard 0}
 device mc_sw1  pfet_01v8 {w 1 l 0.15 nf 1 guard 0}
@@ -116,6 +125,11 @@ dict with size(load) {
     set rpitch [expr {round($w*200) + 200}]
     set lhalf [expr {round($l*100)}]
     device mc_load $load_kind [list l $l guard 0]
+}
+dict with size(degen) {
+    device mc_degen res_high_po_[string map {. p} [format %.2f $w]] [list l $l guard 0]
+    set dhalf [expr {round($l*100)}]
+    set dwidth [expr {round($w*200)}]
 }
 
 load mixer_core -silent
@@ -296,12 +310,33 @@ set y [expr {$ytop + 500}]
 
 # bleed 1, interdigitated, in its own well
 set ywell $y
-dict with size(bleed1) {set units [interleave $units {bl1 dp vdd vb_p1} {bl1 dn vdd vb_p1}]}
-set r [row [expr {$y+200}] $x0 1200 $units {dp vb_p1 dn} {vdd} up 400]
+dict with size(bleed1) {
+    set units [interleave $units {bl1 dp b1p vb_p1} {bl1 dn b1n vb_p1}]
+    set hbl1 [expr {round($w*100)}]
+}
+set r [row [expr {$y+200}] $x0 1200 $units {dp vb_p1 dn vdd} {b1p b1n} up 400]
 lassign $r yrow xend ytop ytap
-set xstack [expr {max($xstack, $xend)}]
 lappend taps [list n $ytap $x0 $xend vdd]
 lappend wells [list [expr {$x0 - 400}] $ywell [expr {$xend + 400}] [expr {$ytop + 200}]]
+
+# bleed-1 degeneration beside the well
+# Each resistor sits between its own source bus below and the vdd bus on top.
+set ybus(b1p) [expr {$yrow - $hbl1 - 230}]
+set ybus(b1n) [expr {$ybus(b1p) - 400}]
+set ybus(vdd_bl1) [expr {$yrow + $hbl1 + 230 + 3*400}]
+set ydegen [expr {$yrow + 400}]
+set x [expr {$xend + 400 + 400 + $dwidth/2}]
+foreach net {b1p b1n} {
+    box values $x $ydegen $x $ydegen
+    getcell mc_degen child 0 0 parent $x $ydegen
+    stub $x [expr {$ydegen - $dhalf - 200}] $ybus($net)
+    stub $x [expr {$ydegen + $dhalf + 200}] $ybus(vdd_bl1)
+    set xdegen_end [expr {$x + 400}]
+    set x [expr {$x + $dwidth + 200}]
+}
+foreach net {b1p b1n} {bus $net $ybus($net) $x0 $xdegen_end}
+bus vdd $ybus(vdd_bl1) $x0 $xdegen_end
+set xstack [expr {max($xstack, $xdegen_end)}]
 set y [expr {$ytop + 700}]
 
 # switching quad, common centroid in one row
@@ -312,6 +347,7 @@ set q3 {quad bbn tn lop_g}
 set q4 {quad bbp tn lon_g}
 set r [row $y $x0 420 [list $q1 $q2 $q4 $q3 $q3 $q4 $q2 $q1] {bbp bbn} {tp tn lop_g lon_g} down 400]
 lassign $r yrow xend ytop ytap
+set xquad $xend
 lappend taps [list p $ytap $x0 $xend vss]
 set y [expr {$ytop + 300}]
 
@@ -350,14 +386,15 @@ set y [expr {$yres + $lhalf + 816}]
 
 # bleed 2, interdigitated, in its own well
 set ywell $y
-set r [row [expr {$y+200}] $x0 680 [interleave 2 {bl2 bbp vdd vb_p2} {bl2 bbn vdd vb_p2}] {bbp vb_p2 bbn} {vdd} up 400]
+dict with size(bleed2) {set units [interleave $units {bl2 bbp vdd vb_p2} {bl2 bbn vdd vb_p2}]}
+set r [row [expr {$y+200}] $x0 680 $units {bbp vb_p2 bbn} {vdd} up 400]
 lassign $r yrow xend ytop ytap
 lappend taps [list n $ytap $x0 $xend vdd]
 lappend wells [list [expr {$x0 - 400}] $ywell [expr {$xend + 400}] [expr {$ytop + 200}]]
 set ystack_top $ytop
 
 # bbp trunk over the stack, vss trunk and the columns of side P
-trunk bbp bbp [expr {$x0 + 8*420 - 40}] 80
+trunk bbp bbp [expr {$xquad - 40}] 80
 set xt [expr {$xstack + 600}]
 trunk vss vss $xt 200
 set xorigin(p) [expr {$xt + 800}]
@@ -406,7 +443,7 @@ foreach entry $dac_rows {
     foreach bit $bits {
         if {$bit in $used} {lappend bits_used $bit}
     }
-    set ydac [expr {$y - ([llength $bits_used] + 1)*240 - 2*(200 + 190) - 80}]
+    set ydac [expr {$y - ([llength $bits_used] + 1)*240 - 2*($hdac + 190) - 80}]
     foreach side {n p} {
         set units {}
         foreach unit $entry {
@@ -538,6 +575,13 @@ foreach net $ports {
 }
 port vdd use power
 port vss use ground
+
+# label the bleed-1 sources, probed by the benches but no ports
+foreach net {b1p b1n} {
+    lassign $first_bus($net) yb bx1 bx2
+    box values [expr {$bx1-90}] [expr {$yb-30}] [expr {$bx1-30}] [expr {$yb+30}]
+    label $net c metal3
+}
 
 # write the layout and its abstract
 select top cell
