@@ -41,9 +41,9 @@ XN2C vb_p1 vb_casc n2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=1.4
 XP2 vb_p1 vb_p1 s2 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XRP2 vdd s2 vss sky130_fd_pr__res_high_po w=2.85 l=27
 
-* quad current reference, 260 uA
-XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 nf=1 ad=0.754 as=0.9425 pd=5.59 ps=6.99 m=10 mult=10
-XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=1 ad=0.754 as=0.9425 pd=5.59 ps=6.99 m=10 mult=10
+* quad current reference, 285 uA
+XN3 n3 iref vss vss sky130_fd_pr__nfet_01v8 w=5.18 l=1 nf=1 ad=0.751 as=0.939 pd=5.57 ps=6.99 m=11 mult=11
+XN3C nq vb_casc n3 vss sky130_fd_pr__nfet_01v8 w=5.18 l=0.5 nf=1 ad=0.751 as=0.939 pd=5.57 ps=6.99 m=11 mult=11
 XP3 nq nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12 mult=12
 XP3O vg_rf nq vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=0.725 as=0.845833 pd=5.58 ps=6.51 m=12 mult=12
 
@@ -60,7 +60,7 @@ XRQ vg_rf vlo_cm dr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16 
 XRD dr vg_rf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=4 mult=4
 
 * DAC unit reference, 16 fingers of 4/1 at 37.5 uA
-* An LSB near 2.3 uA keeps the half-span above 50 mV with the 460 Ohm loads at ff_hot.
+* An LSB near 2.3 uA keeps the half-span above 45 mV with the 400 Ohm loads at ff_hot.
 XN4 n4 iref vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XN4C vb_dac vb_casc n4 vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XP4 vb_dac vb_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=0.58 as=0.6525 pd=4.58 ps=4.9025 m=16 mult=16

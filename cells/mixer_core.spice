@@ -37,8 +37,8 @@ XB4 bbn vb_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.25 nf=1 ad=0.725 as=0.9062
 xdacp bbp vb_dac cb5 cb4 cb3 cb2 cb1 cb0 cbh vdd trim_dac
 xdacn bbn vb_dac c5 c4 c3 c2 c1 c0 ch vdd trim_dac
 
-* loads, 460 Ohm
+* loads, 400 Ohm
 * two parallel segments each, drawn common-centroid between dummies
-XRL1 vdd bbp vss sky130_fd_pr__res_high_po w=2.85 l=7.1 m=2 mult=2
-XRL2 vdd bbn vss sky130_fd_pr__res_high_po w=2.85 l=7.1 m=2 mult=2
+XRL1 vdd bbp vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=2 mult=2
+XRL2 vdd bbn vss sky130_fd_pr__res_high_po w=2.85 l=6.2 m=2 mult=2
 .ends

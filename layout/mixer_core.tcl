@@ -13,7 +13,7 @@ set size(bleed1) {w 2 l 0.15 nf 4 units 2}
 set size(quad)   {w 4 l 0.15 nf 3}
 set size(bleed2) {w 5 l 0.25 nf 6 units 2}
 set size(dac)    {w 4 l 1}
-set size(load)   {w 2.85 l 7.1}
+set size(load)   {w 2.85 l 6.2}
 set size(degen)  {w 2.85 l 2.2}
 
 snap internal

@@ -20,7 +20,7 @@ DECKS = os.path.join(ROOT, "benches", "model")
 # injected tail current per tone and side, about that of a -25 dBm tone at 3.960 GHz
 QUAD_TONE_AMPS = 300e-6
 # RF path two-tone level per tone
-RF_TONE_DBM = -20.0
+RF_TONE_DBM = -25.0
 # model two-tone levels per tone, and the single tone of the gain check
 MODEL_TONE_DBM = (-40.0, -35.0, -30.0)
 GAIN_DBM = -30.0
