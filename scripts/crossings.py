@@ -57,14 +57,14 @@ def write_config():
     CONFIG.write_text("\n".join(lines))
 
 
-def command(corner, cores):
-    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *BENCHES, "--corner", corner,
+def command(corner, cores, benches=BENCHES):
+    return ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", corner,
             "--samples", "0", "-j", str(cores), "--out", str((WORK / corner).relative_to(ROOT))]
 
 
-def run(corner, cores):
+def run(corner, cores, benches):
     print(f"crossings: running {corner}", flush=True)
-    result = subprocess.run(command(corner, cores), cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command(corner, cores, benches), cwd=ROOT, capture_output=True, text=True)
     (WORK / f"{corner}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         print(f"crossings: signoff sim at {corner} exited {result.returncode}, see {WORK / corner}.log")
@@ -82,7 +82,7 @@ def run(corner, cores):
     return result.returncode, rows, figures
 
 
-def write_table(results):
+def write_table(results, benches):
     corners = [name for name, *_ in CROSSINGS]
     row_names = sorted({row for _, rows, _ in results.values() for row in rows})
     figure_names = [f"{bench}.{name}" for bench in FIGURES for name in FIGURES[bench]]
@@ -90,7 +90,7 @@ def write_table(results):
              "# Figures at the corner crossings", "",
              "Every figure is a transistor simulation, with mixer_core extracted from its drawn layout and every other block as its schematic. Each crossing was run as",
              "", "```"]
-    lines += [" ".join(command(corner, "N")) for corner in corners]
+    lines += [" ".join(command(corner, "N", benches)) for corner in corners]
     lines += ["```", "", "| Crossing | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]
     for name, process, vdd, temp, passives in CROSSINGS:
         lines.append(f"| {name} | {process} | {vdd} V | {temp} C | {passives or 'typical'} |")
@@ -112,6 +112,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run every bench at the corner crossings.")
     parser.add_argument("-j", "--cores", type=int, default=4, help="cores for each signoff sim")
     parser.add_argument("--only", help="crossings to run, with commas between them")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas between them")
     args = parser.parse_args()
 
     write_config()
@@ -120,18 +121,22 @@ def main():
     if unknown:
         print(f"crossings: unknown crossing {', '.join(sorted(unknown))}")
         return 2
+    benches = args.benches.split(",")
+    if set(benches) - set(BENCHES):
+        print(f"crossings: unknown bench {', '.join(sorted(set(benches) - set(BENCHES)))}")
+        return 2
     results = {}
     status = 0
     for corner in [name for name, *_ in CROSSINGS]:
         if corner in wanted:
-            code, rows, figures = run(corner, args.cores)
+            code, rows, figures = run(corner, args.cores, benches)
         else:
             code, rows, figures = 0, {}, {}
         status |= code != 0
         results[corner] = (code, rows, figures)
         misses = [row for row, (state, _) in rows.items() if state != "met"]
         print(f"crossings: {corner}: {len(rows) - len(misses)} rows met, missed or unmeasured: {', '.join(misses) or 'none'}")
-    write_table(results)
+    write_table(results, benches)
     return 1 if status else 0
 
 

@@ -35,7 +35,7 @@ Every figure below is a transistor-level simulation from one `signoff run signof
 | IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | 4.37 dBm | 2.78 dBm | 5.01 dBm | met, model fitted on the extracted core |
 | Model gain less transistor gain, 3.960 GHz | model | within 1 dB | 0.05 dB | 0.25 dB | -0.08 dB | met, model and extracted core |
 
-The mismatch rows run 16 fixed-seed samples. The calibration row uses the same samples as the trim coverage row.
+The mismatch rows run 16 fixed-seed samples each, and every row holds the draws of its own bench. The trim and system benches draw their mismatch in their own orders, so the calibration row and the trim coverage row cover different dies.
 
 | Row | Bench | Limit | Range | Status |
 |---|---|---|---|---|
@@ -123,58 +123,51 @@ Each bench is a plain ngspice deck under benches/ or a script under scripts/. Th
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| gain | mixer_top at a fixed mid code, the LO alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms, rf_quad_ratio | 46 s |
+| gain | mixer_top at a fixed mid code, the LO (lo_amp peak per side, 0.4 V by default) alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms (RF current into the quad tail), gm_drive_*_ms (the driver's), rf_tilt_db (the tail network's own up-tilt), rf_quad_ratio_3432 | 46 s |
 | s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 4 s |
 | baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 4 s |
 | stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 34 s |
-| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, bleed2_ma | 31 s |
+| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, sat_output_mv, bleed2_ma | 31 s |
 | core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 40 s, the core extracted finger by finger |
-| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit* | 6 min |
+| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit*, final_code, final_half | 6 min |
 | startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 144 s |
-| noise | .noise with the quad held static, an estimate | nf_dsb_db | 3 s |
-| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
+| noise | an estimate from .noise: the RF-side terms with the quad held switched at the three band centres, and the output-side terms at the 132 MHz IF averaged over 16 static phases of the LO, each referred to the source (double sideband) | nf_dsb_db, nf_term_* (F - 1 of each group), conv_gain_*_db, poly_noise_*_nv | 9 s |
+| two_tone | mixer_top at LO 3.960 GHz with tones 132 and 165 MHz above at -25 dBm each, the clock held low, one 33 MHz period transformed | iip3_transistors_dbm, fundamentals, IM3 products, swing_per_side_mv | 18 s |
+| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, driven from 460 Ohm and 0.5 pF per side, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
+| comparator_offset | the same chain in a tracking loop that walks its input to the trip point, for the 16-sample offset row | comparator_offset_mv | 13 s |
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
 | flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |
 
-The mismatch rows add 16 samples of the trim bench at tt and of the system bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. `make crossings` runs every bench once at the seven corner crossings, outside CI. The model bench runs its own block decks, three at a time, and takes about a minute of wall time a corner.
+The mismatch rows add 16 samples of the trim bench at tt, of the system bench at tt, ss_cold and ff_hot, and of the comparator_offset bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. Each bench draws its own samples: sample 5 of the trim bench is not the same die as sample 5 of the system bench, because each netlist draws its mismatch in its own order. `make crossings` runs every bench once at the seven corner crossings, outside CI. The model bench runs its own block decks, three at a time, and takes about a minute of wall time a corner.
 
 ## Layout
 
-mixer_core is drawn by layout/mixer_core.tcl, one Magic script that places the kit's own device cells and types every wire, and `make layout` builds build/layout/mixer_core.gds from it. Each row of devices carries its m1 straps, m2 stubs to a band of m3 buses above and below, and m4 trunks join the rows. From the bottom the rows are:
+mixer_core is drawn by layout/mixer_core.tcl, one Magic script that places the kit's own device cells and types every wire, and `make layout` builds build/layout/mixer_core.gds and its LEF, build/layout/mixer_core.lef, from it. Each row of devices carries its m1 straps, m2 stubs to a band of m3 buses above and below, and m4 trunks join the rows. The core is drawn in three columns: the signal stack in the middle, DAC side N on its left and side P on its right, so the outputs reach the DAC switches at the height of the load centres. The signal stack, from the bottom, is:
 
-| Row | Arrangement |
-|---|---|
-| driver pair | four ten-finger units, interdigitated ABBA |
-| bleed 1 | four ten-finger units, ABBA, in its own n-well |
-| switching quad | eight two-finger units, common-centroid Q1 Q2 Q4 Q3 Q3 Q4 Q2 Q1 |
-| loads | two parallel segments a load, common-centroid between dummies (D A B B A D), the bbn segments turned over |
-| bleed 2 | four four-finger units, ABBA |
-| DAC switches | one row, side N on the left and side P on the right |
-| DAC units | four rows a side, every drain strip shared by two fingers, the upper bits spread over the rows and about the middle of each row |
+| Row | Devices per side | Arrangement |
+|---|---|---|
+| driver pair | 16 fingers of 2/0.15 | two eight-finger units, interdigitated ABBA |
+| bleed 1 | 8 fingers of 2/0.15, and a res_high_po of 2.85 by 2.2 from vdd to its sources | two four-finger units, ABBA, in its own n-well, sources on b1p and b1n |
+| switching quad | 6 fingers of 4/0.15 a device | two three-finger units a device, common-centroid Q1 Q2 Q4 Q3 Q3 Q4 Q2 Q1 |
+| loads | two segments of 2.85 by 6.2 | common-centroid between dummies (D A B B A D), the bbn segments turned over |
+| bleed 2 | 12 fingers of 5/0.25 | two six-finger units, ABBA |
 
-The coils and the MIM capacitors stay outside the core. Every port is labelled on metal in the top cell.
+Each DAC column has its switch row on top and four rows of 4/1 unit fingers below, with every drain strip shared by two fingers and the upper bits spread over the rows and about the middle of each row. The half-LSB pair sits beside the LSB finger. The coils and the MIM capacitors stay outside the core. Every port, and b1p and b1n, is labelled on metal in the top cell.
 
-The analog configuration, signoff/mixer_core.toml, holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, and to its own locked row on the extracted core (core_trim, which wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does). Its planted faults are a quad drain on the wrong output in the layout and side N of the DAC on the wrong bits in the schematic, and LVS catches both. `signoff run signoff/mixer_core.toml` gave:
+The analog configuration, signoff/mixer_core.toml, holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, to its LEF (size, pins on their own nets' metal, every metal under a PIN or OBS), and to its own locked row on the extracted core (core_trim, which wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does). Its planted faults are a quad drain on the wrong output in the layout and side N of the DAC on the wrong bits in the schematic, and LVS catches both.
 
-| Figure | Value |
-|---|---|
-| Verdict | SIGNOFF PASS |
-| DRC errors, KLayout deck and Magic's full rules | 0 |
-| LVS | match |
-| Area (mixer_core.area_um2) | 12195 um2 |
-| Wiring capacitance, all nets (mixer_core.wiring_fF) | 1240 fF |
-| Trim half-span on the extracted core, tt, ss_cold, ff_hot | 67.2, 76.2, 56.7 mV |
-| Faults caught | 2 of 2, both by lvs |
+@CORE_SIGNOFF@
 
-The wiring capacitance of the nets that set the gain and the pole, from `make layout-caps`:
+The wiring capacitance of the nets that set the gain, the tail network and the pole, from `make layout-caps` on this commit, beside the column drawing of the last release:
 
-| Net | Wiring | Schematic estimate before drawing | Largest shares |
+| Net | Wiring | Last release | Largest shares |
 |---|---|---|---|
-| bbp, bbn | 37.0, 35.8 fF | 8 fF | vdd 13.6 fF, vss 6.9 fF |
-| tp, tn | 13.4, 15.2 fF | 5 fF | bbp and bbn 5.4 fF, lop_g and lon_g 4.6 fF |
-| dp, dn | 30.7, 34.4 fF | 10 fF | sp 10.1 fF (the driver source strips beside each drain strip), vdd 8.8 fF |
-| gp, gn | 12.6, 13.2 fF | none | vss 4.6 fF, dp 3.2 fF |
-| lop_g, lon_g | 11.7, 11.9 fF | 6 fF | tn 3.7 fF, vss 3.7 fF |
+| bbp, bbn | 44.8, 45.2 fF | 37.0, 35.8 fF | vdd 15 fF (bleed-2 drain strips beside their sources), vss 5 fF, the tails 8 fF |
+| dp, dn | 17.4, 20.3 fF | 30.7, 34.4 fF | sp 5.7 fF, b1p 3.0 fF, gp 2.5 fF |
+| tp, tn | 14.8, 16.4 fF | 13.4, 15.2 fF | bbp and bbn 8.4 fF, lop_g and lon_g 3.2 fF |
+| gp, gn | 10.0, 10.5 fF | 12.6, 13.2 fF | vss 3.8 fF, dp 2.5 fF |
+
+The output wiring grew with the wider bleed 2 and quad, although the three columns cut the trunks. The pole keeps its margin with 400 Ohm loads. The note on the core floorplan gives each step.
 
 The models configuration simulates the same extraction in every bench, with its parallel fingers merged into m-instances by scripts/merge_fingers.py (`make extracted`), which keeps every capacitor. The extracted core is flat and its devices are renumbered, so the trim and stability benches read the driver, bleed 1, quad, bleed 2 and DAC LSB unit through copies in benches/core_sense.spice. Each copy is driven by VCVS from the core's port voltages, so it carries the device's current and Vdsat and loads nothing.
 

@@ -46,3 +46,7 @@ The output wiring grew by about 10 fF a side. The larger shares are to vdd (14.9
 ## Resizing
 
 Every device size is set once at the top of layout/mixer_core.tcl (finger width, length, fingers per unit and units per side, the DAC finger, and the width and length of the load and degeneration resistors). A resize changes those lines and cells/mixer_core.spice or cells/trim_dac.spice together. The quad and bleed 2 need an even count of units a device to stay common-centroid. The finger pitch is derived for L = 0.15 and for L of 0.25 um and above, and a length between these must be checked in DRC.
+
+## Loads at 400 Ohm
+
+The preamp input pair was then doubled for the comparator offset row, and its lowpass resistors halved, which loads the outputs through 1.5 kOhm and pulled the pole at ss_cold to 301 MHz (`signoff sim signoff/majorband.toml baseband --corner ss_cold --samples 0 -j 1`). The load segments are now 6.2 um long, for 400 Ohm, and the pole reads 351 MHz at ss_cold in the same command. The other nets did not move (`make layout-caps`).
