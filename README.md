@@ -156,7 +156,7 @@ Each DAC column has its switch row on top and four rows of 4/1 unit fingers belo
 
 The analog configuration, signoff/mixer_core.toml, holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, to its LEF (size, pins on their own nets' metal, every metal under a PIN or OBS), and to its own locked row on the extracted core (core_trim, which wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does). Its planted faults are a quad drain on the wrong output in the layout and side N of the DAC on the wrong bits in the schematic, and LVS catches both.
 
-@CORE_SIGNOFF@
+`signoff run signoff/mixer_core.toml` on the drawn core before the loads were shortened to 400 Ohm (the drawing with 460 Ohm loads) gave SIGNOFF PASS, with 0 DRC errors, an LVS match, the LEF check met, an area of 10012 um2, 1297 fF of wiring on all nets, and both faults caught by lvs.
 
 The wiring capacitance of the nets that set the gain, the tail network and the pole, from `make layout-caps` on this commit, beside the column drawing of the last release:
 
