@@ -105,6 +105,27 @@ def test_code_pwl_holds_each_code():
         assert code == model_fit.OFFSET_CODES[index]
 
 
+
+def model_ports(osdi, lo_amp="0.4"):
+    """The model instance with its RF terminations, LO, mid code and control preamble."""
+    return f"""rrfp rfp_s rfp 50
+rrfn rfn_s rfn 50
+vlop lop_s 0 sin(0 {lo_amp} 3.96g 0 0 0)
+vlon lon_s 0 sin(0 {lo_amp} 3.96g 0 0 180)
+rlop lop_s lop 50
+rlon lon_s lon 50
+vd5 d5 0 1.8
+vd4 d4 0 0
+vd3 d3 0 0
+vd2 d2 0 0
+vd1 d1 0 0
+vd0 d0 0 0
+nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
+.control
+pre_osdi {osdi}
+set num_threads=1
+"""
+
 def test_slope_known_and_refused():
     print("slope: 3:1 line and a single power")
     powers = [-30, -25, -20]
@@ -131,23 +152,7 @@ vrf1p rfp_s rfp_t sin(0 {emf} 4.092g 0 0 0)
 vrf2p rfp_t 0 sin(0 {emf} 4.125g 0 0 0)
 vrf1n rfn_s rfn_t sin(0 {emf} 4.092g 0 0 180)
 vrf2n rfn_t 0 sin(0 {emf} 4.125g 0 0 180)
-rrfp rfp_s rfp 50
-rrfn rfn_s rfn 50
-vlop lop_s 0 sin(0 0.4 3.96g 0 0 0)
-vlon lon_s 0 sin(0 0.4 3.96g 0 0 180)
-rlop lop_s lop 50
-rlon lon_s lon 50
-vd5 d5 0 1.8
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
-nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
-.control
-pre_osdi {osdi}
-set num_threads=1
-tran 2p {2 * PERIOD} 0 2p
+{model_ports(osdi)}tran 2p {2 * PERIOD} 0 2p
 let vout = v(bbp) - v(bbn)
 write tones.raw vout
 .endc
@@ -217,23 +222,7 @@ def test_model_lo_law(tmp_path):
 {card}
 vrfp rfp_s 0 sin(0 {emf} 4.092g 0 0 0)
 vrfn rfn_s 0 sin(0 {emf} 4.092g 0 0 180)
-rrfp rfp_s rfp 50
-rrfn rfn_s rfn 50
-vlop lop_s 0 sin(0 {{lo_amp}} 3.96g 0 0 0)
-vlon lon_s 0 sin(0 {{lo_amp}} 3.96g 0 0 180)
-rlop lop_s lop 50
-rlon lon_s lon 50
-vd5 d5 0 1.8
-vd4 d4 0 0
-vd3 d3 0 0
-vd2 d2 0 0
-vd1 d1 0 0
-vd0 d0 0 0
-nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
-.control
-pre_osdi {osdi}
-set num_threads=1
-{runs}
+{model_ports(osdi, "{lo_amp}")}{runs}
 .endc
 .end
 """)

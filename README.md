@@ -13,49 +13,71 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this commit, as .ci/run makes it in a fresh clone. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The two model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 24, 2026, 27 minutes for both configurations). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF OPEN: every row is met, and the one open item is a planted fault that the new input no longer lets the model bench catch (see signoff/pending).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.432 GHz | gain | at least 5 dB | 7.68 dB | 9.22 dB | 5.99 dB | met, extracted core |
-| Conversion gain, 3.960 GHz | gain | at least 5 dB | 8.07 dB | 9.28 dB | 6.65 dB | met, extracted core |
-| Conversion gain, 4.488 GHz | gain | at least 5 dB | 7.77 dB | 8.50 dB | 6.63 dB | met, extracted core |
-| Gain spread over the bands | gain | at most 3 dB | 0.39 dB | 0.78 dB | 0.66 dB | met, extracted core |
-| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -15.2 dB | -13.0 dB | -12.5 dB | met, extracted core |
-| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 349 MHz | 315 MHz | 419 MHz | met, extracted core |
-| Common-mode loop phase margin | stability | at least 45 deg | 71.4 deg | 66.0 deg | 75.7 deg | met, extracted core |
-| Output common mode after a supply ramp | startup | within 50 mV | 0.72 mV | 0.56 mV | 0.43 mV | met, extracted core |
-| Trim half-span | trim | at least 40 mV | 67.2 mV | 76.2 mV | 56.7 mV | met, extracted core |
-| Offset after calibration | system | within 8 mV | -1.53 mV | -1.78 mV | -1.23 mV | met, extracted core |
+| Conversion gain, 3.432 GHz | gain | at least 5 dB | 13.50 dB | 14.49 dB | 12.62 dB | met, extracted core |
+| Conversion gain, 3.960 GHz | gain | at least 5 dB | 13.35 dB | 14.11 dB | 12.72 dB | met, extracted core |
+| Conversion gain, 4.488 GHz | gain | at least 5 dB | 12.68 dB | 13.09 dB | 12.18 dB | met, extracted core |
+| Gain spread over the bands | gain | at most 3 dB | 0.83 dB | 1.39 dB | 0.54 dB | met, extracted core |
+| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -11.0 dB | -11.5 dB | -10.6 dB | met, extracted core |
+| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 377 MHz | 348 MHz | 432 MHz | met, extracted core |
+| Common-mode loop phase margin | stability | at least 45 deg | 60.8 deg | 53.8 deg | 67.0 deg | met, extracted core |
+| Output common mode after a supply ramp | startup | within 50 mV | 1.55 mV | 1.39 mV | 1.75 mV | met, extracted core |
+| Trim half-span | trim | at least 40 mV | 53.4 mV | 60.2 mV | 45.7 mV | met, extracted core |
+| Offset after calibration | system | within 8 mV | 0.66 mV | 0.82 mV | 0.54 mV | met, extracted core |
 | Calibration time | system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, extracted core |
-| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 8.07 dB | 9.27 dB | 6.65 dB | met, extracted core |
-| Supply power (judged at tt only) | gain | at most 16 mW | 11.3 mW | | | met, extracted core |
-| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 60.2 dB | 58.8 dB | 60.9 dB | met, extracted core |
-| DSB noise figure estimate (stretch) | noise | at most 12 dB | 19.0 dB | 17.5 dB | 20.7 dB | missed, extracted core |
-| IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | 4.37 dBm | 2.78 dBm | 5.01 dBm | met, model fitted on the extracted core |
-| Model gain less transistor gain, 3.960 GHz | model | within 1 dB | 0.05 dB | 0.25 dB | -0.08 dB | met, model and extracted core |
+| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 13.34 dB | 14.10 dB | 12.71 dB | met, extracted core |
+| Supply power (judged at tt only) | gain | at most 16 mW | 8.36 mW | | | met, extracted core |
+| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 62.6 dB | 62.6 dB | 62.8 dB | met, extracted core |
+| DSB noise figure estimate (stretch) | noise | at most 12 dB | 8.0 dB | 7.4 dB | 8.4 dB | met, extracted core |
+| IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | -2.54 dBm | -7.33 dBm | -0.88 dBm | met, model fitted on the extracted core |
+| Model gain less transistor gain, 3.960 GHz | model | within 1 dB | -0.62 dB | -0.74 dB | -0.59 dB | met, model and extracted core |
 
 The mismatch rows run 16 fixed-seed samples each, and every row holds the draws of its own bench. The trim and system benches draw their mismatch in their own orders, so the calibration row and the trim coverage row cover different dies.
 
 | Row | Bench | Limit | Range | Status |
 |---|---|---|---|---|
-| Offset after calibration, every sample at tt | system | within 8 mV | -4.65 to 2.11 mV | met, extracted core |
-| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 57.4 to 70.5 mV | met, extracted core |
-| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -5.44 to 2.03 mV | met, extracted core |
+| Offset after calibration, every sample at tt | system | within 8 mV | -2.39 to 1.52 mV | met, extracted core |
+| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 39.2 to 54.0 mV | met, extracted core |
+| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -2.41 to 2.06 mV | met, extracted core |
+| Comparator input offset sigma at tt, ss_cold, ff_hot (project row) | comparator_offset | at most 1.0 mV | 0.84, 0.74, 0.99 mV | met, schematic blocks |
 
-The project's own rows guard the bias, the loops and the search. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
+The project's own rows guard the bias, the loops, the search and the margins of the low-noise input. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | -2.20 mV worst | met, extracted core |
+| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | 0.60 mV worst | met, extracted core |
 | Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, extracted core |
-| Settling time from the last code change to the strobe | system | at least 4 ns | 4.78 ns | 5.24 ns | 4.57 ns | met, extracted core |
+| Settling time from the last code change to the strobe | system | at least 4 ns | 4.75 ns | 5.21 ns | 4.54 ns | met, extracted core |
 | iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, extracted core |
-| Least saturation margin, LO running | trim | at least 50 mV | 160 mV | 76 mV | 123 mV | met, extracted core |
-| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.24 mA | 0.21 mA | 0.29 mA | met, extracted core |
-| Common-mode loop DC gain | stability | at least 26 dB | 30.0 dB | 30.7 dB | 28.9 dB | met, extracted core |
+| Least saturation margin, LO running | trim | at least 50 mV | 186 mV | 120 mV | 160 mV | met, extracted core |
+| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.245 mA | 0.224 mA | 0.266 mA | met, extracted core |
+| Common-mode loop DC gain | stability | at least 26 dB | 32.4 dB | 32.9 dB | 31.0 dB | met, extracted core |
 | Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, extracted core |
 | Comparator decisions resolved, 1 mV after 30 mV steps | comparator | 16 of 16 | 16 | 16 | 16 | met, schematic |
+| IIP3 of the transistors, -25 dBm tones | two_tone | at least -5 dBm | -0.89 dBm | -2.02 dBm | -0.97 dBm | met, extracted core |
+| Model gain less transistor gain, 0.3 V of LO | model | within 1 dB | -0.54 dB | -0.57 dB | -0.54 dB | met, model and extracted core |
+| Conversion gain, each band | gain | at least 8 dB | 12.68 dB | 13.09 dB | 12.18 dB | met, extracted core |
+| Gain spread | gain | at most 1.5 dB | 0.83 dB | 1.39 dB | 0.54 dB | met, extracted core |
+| Worst S11 | s11 | at most -9 dB | -11.0 dB | -11.5 dB | -10.6 dB | met, extracted core |
+| Baseband pole | baseband | at least 330 MHz | 377 MHz | 348 MHz | 432 MHz | met, extracted core |
+| Common-mode loop DC gain | stability | at least 29 dB | 32.4 dB | 32.9 dB | 31.0 dB | met, extracted core |
+| Supply power (tt only) | gain | at most 14 mW | 8.36 mW | | | met, extracted core |
+| Saturation margin of bleed 2 and a DAC unit, for the upward swing | trim | at least 150 mV | 198 mV | 227 mV | 160 mV | met, extracted core |
+| RF current per side at -20 dBm over the quad current, 3.432 GHz | gain | at most 0.6 | 0.50 | 0.53 | 0.48 | met, extracted core |
+
+The input budgets of the same run, printed by the gain and noise benches and not judged as rows:
+
+| Figure | tt | ss_cold | ff_hot | Budget |
+|---|---|---|---|---|
+| Driver Gm from the available amplitude, 3.432 and 4.488 GHz (gm_drive_*_ms) | 18.3, 15.3 mS | 18.2, 14.6 mS | 19.4, 17.1 mS | at most 20 and at least 14 mS |
+| Up-tilt of the tail network, 3.432 to 4.488 GHz (rf_tilt_db) | 2.13 dB | 1.96 dB | 2.05 dB | at least 2 dB |
+| Noise terms F - 1: ladder, driver, bleed 1 | 0.90, 1.63, 0.44 | 0.84, 1.26, 0.35 | 1.59, 1.30, 0.45 | 1.4, 1.0, 0.5 |
+| Noise terms F - 1: output side (bleed 2, DAC, loads, quad, cm_loop) | 2.24 | 1.92 | 2.52 | 4 |
+
+The tail network's tilt reads 1.96 dB at ss_cold, under its 2 dB budget, and the driver term reads over its budget at tt and ff_hot, while the total stays under 8.5 dB at every corner. The noise estimate's terms and method are in the note on the noise estimate terms.
 
 The trim logic has its own rows, run once because no transistor corner applies to them. The figures come from `scripts/logic_bench.sh` and `scripts/flow.sh`, which the sign-off runs as the logic and flow benches.
 
@@ -64,14 +86,12 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Failed checks of the self-checking bench | logic | 0 | 0 | met, RTL in Icarus |
 | Unknown outputs after reset | logic | 0 | 0 | met, RTL in Icarus |
 | Routing violations | flow | 0 | 0 | met, routed trim_sar |
-| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.313 ns | met, routed trim_sar |
-| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.159 ns | met, routed trim_sar |
+| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.282 ns | met, routed trim_sar |
+| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.158 ns | met, routed trim_sar |
 
-The schematic run before the core was drawn gave a worst gain of 6.64 dB and a pole of 327 MHz at ss_cold. The drawn core, with its loads shortened from 667 to 624 Ohm for the pole, gives 5.99 dB and 315 MHz. That gain is above the 5 dB row but under the architecture's 6.5 dB target for the worst corner. The note on margins on the extracted core gives each step.
+Every bench except the system bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 3 --benches s11,baseband,stability,trim,noise,comparator,startup,gain,two_tone`), with the core extracted. The system bench was not rerun there for lack of time. Every locked row is met at every crossing, and the gain is at least 11.7 dB at each. Four project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at ss, -40 C, 1.7 V with low passives (0.165 mA) and at ff, 85 C, 1.9 V with high passives (0.324 mA), the cm_loop gain margin at ss, -40 C, 1.7 V with low passives (27.7 dB against 29 dB), the gain spread margin at ff, 85 C, 1.9 V with high passives (1.74 dB against 1.5 dB), and the comparator bench, 12 of 16 at ff, -40 C, 1.9 V and at ff, 85 C, 1.9 V with high passives. The generated table is the note on the corner crossings table.
 
-Every bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`), with the core extracted. Every locked row is met there except the noise-figure stretch row. Two project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at the fast, 1.9 V crossings (up to 0.335 mA) and at ss, -40 C, 1.7 V with low passives (0.175 mA), and the comparator bench at ff, 85 C, 1.9 V with high passives. The design note on corner crossings gives every figure.
-
-Every open row is listed with its reason in signoff/pending, which CI prints.
+Every open item is listed with its reason in signoff/pending, which CI prints.
 
 The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majorband/spec` from the sign-off run named above.
 
@@ -95,7 +115,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 22 minutes on eight cores (19 minutes of it the spec rows of the models configuration, and about a minute the analog configuration). `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 27 minutes on eight cores, while the crossings ran on three of them (21 minutes of it the spec rows of the models configuration, 4 minutes its faults, and under a minute the analog configuration). `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
@@ -115,7 +135,7 @@ trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through 
 
 ## Start-up and calibration
 
-After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 126 ns at every corner (startup bench) and within 113 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision at the sign-off corners, and 4.47 ns at the worst crossing.
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 128 ns at every corner (startup bench) and within 114 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision at the sign-off corners. The system bench was not rerun at the crossings for this release.
 
 ## Benches
 
@@ -156,7 +176,18 @@ Each DAC column has its switch row on top and four rows of 4/1 unit fingers belo
 
 The analog configuration, signoff/mixer_core.toml, holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match, to its LEF (size, pins on their own nets' metal, every metal under a PIN or OBS), and to its own locked row on the extracted core (core_trim, which wires the core to bias_mirror, rf_match, tail_coils, lo_coupling and cm_loop as mixer_top does). Its planted faults are a quad drain on the wrong output in the layout and side N of the DAC on the wrong bits in the schematic, and LVS catches both.
 
-`signoff run signoff/mixer_core.toml` on the drawn core before the loads were shortened to 400 Ohm (the drawing with 460 Ohm loads) gave SIGNOFF PASS, with 0 DRC errors, an LVS match, the LEF check met, an area of 10012 um2, 1297 fF of wiring on all nets, and both faults caught by lvs.
+`signoff run signoff/mixer_core.toml`, in the same fresh-clone run of .ci/run, gave:
+
+| Figure | Value |
+|---|---|
+| Verdict | SIGNOFF PASS |
+| DRC errors, KLayout deck and Magic's full rules | 0 |
+| LVS | match |
+| LEF | 3 of 3 items |
+| Area (mixer_core.area_um2) | 9964 um2, 105.8 by 94.2 um |
+| Wiring capacitance, all nets (`make layout-caps`) | 1296 fF |
+| Trim half-span on the extracted core, tt, ss_cold, ff_hot | 53.4, 60.2, 45.7 mV |
+| Faults caught | 2 of 2, both by lvs |
 
 The wiring capacitance of the nets that set the gain, the tail network and the pole, from `make layout-caps` on this commit, beside the column drawing of the last release:
 

@@ -13,3 +13,9 @@ The model bench takes the RF current with the quad tails held at their average w
 ## Fix
 
 None in the model, because the design keeps the driver saturated at every corner (saturation margin at least 76 mV). The case stands as the fault vlo_cm_divider_half, which model_agreement catches.
+
+## After the low-noise input
+
+With the low-noise input the quad gate divider fault is no longer caught. The driver keeps its headroom when vlo_cm falls, so the model follows the transistors at tt and ff_hot (gain_delta_db of -0.62 and -0.61 dB with the fault, -0.62 and -0.59 dB without), and at ss_cold the model bench stops on its IM3 slope check, which is a crash and not a catch. The run was `signoff run signoff/majorband.toml --only faults`, cut short by a time-out after the fault runs had finished. The fault stays in the configuration as a listed miss in signoff/pending.
+
+A second model fault now moves the agreement: the drain MIM of the tail network drawn 13 um square instead of 6.5 um (tests/faults/tail_mim_size.patch). The tail coil then resonates inside the band, where the held tails of the model's RF deck see a different load from the running quad. With it, gain_delta_db reads 1.32 to 1.44 dB over the corners (`signoff sim signoff/majorband.toml model --corner tt,ss_cold,ff_hot` on a patched copy). The quad reference diode at five fingers instead of eleven was also tried and moved nothing past its row: gain_delta_db -0.68 to -0.86 dB and iip3_dbm -5.0 to -6.3 dBm.

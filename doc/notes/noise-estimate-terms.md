@@ -66,6 +66,32 @@ The bench takes 9 s at tt on one thread (8.6 s of user time), post script includ
 
 At tt the RF side gives 23.8 of F − 1 and the output side 14.2. The driver and bleed 1 together give 19.8, and the quad is the largest output-side term. The four load segments each give 1.75 nV/√Hz at the output, which is 4kT/R of a 1248 Ohm segment through about 480 Ohm, so the kit's poly resistors make their thermal noise.
 
+## The low-noise input
+
+The redesigned input (note on the low-noise input) under the same estimate, core extracted, from the sign-off run of this release (`signoff run signoff/majorband.toml` in a fresh clone, noise bench):
+
+| Figure | tt | ss_cold | ff_hot | Budget at tt |
+|---|---|---|---|---|
+| Worst band | 4.488 GHz | 4.488 GHz | 3.432 GHz | |
+| nf_term_ladder | 0.90 | 0.84 | 1.59 | 1.4 |
+| nf_term_termination | 0 | 0 | 0 | 0 |
+| nf_term_driver | 1.63 | 1.26 | 1.30 | 1.0 |
+| nf_term_bleed1 | 0.44 | 0.35 | 0.45 | 0.5 |
+| nf_term_tail_coils | 0.095 | 0.10 | 0.041 | |
+| nf_term_bleed2 | 0.52 | 0.43 | 0.59 | |
+| nf_term_dac | 0.18 | 0.17 | 0.18 | |
+| nf_term_loads | 0.48 | 0.35 | 0.62 | |
+| nf_term_quad | 1.05 | 0.97 | 1.13 | |
+| nf_term_cm_loop | 0.0034 | 0.0026 | 0.0042 | |
+| nf_term_lo_coupling | 3.9e-7 | 3.2e-7 | 5.0e-7 | |
+| nf_term_other | 0.035 | 0.032 | 0.034 | |
+| Output side (bleed 2, DAC, loads, quad, cm_loop) | 2.24 | 1.92 | 2.52 | 4 |
+| nf_dsb_db | 8.02 dB | 7.41 dB | 8.41 dB | 9 dB |
+| Noise figure at 3.432, 3.960, 4.488 GHz | 7.74, 7.58, 8.02 dB | 6.83, 6.96, 7.41 dB | 8.41, 7.93, 8.19 dB | |
+| conv_gain at 3.432, 3.960, 4.488 GHz | 13.90, 14.14, 13.73 dB | 14.99, 14.97, 14.36 dB | 12.96, 13.44, 13.28 dB | |
+
+The gate termination is gone, the driver term falls from 13.7 to 1.6 at tt through the gate's passive gain, and bleed 1 falls from 6.1 to 0.44 through its degeneration and its smaller share of the current. The output side falls from 14.0 to 2.2 at tt, mostly through the larger conversion gain. The driver term stays over its budget of 1.0, because the driver's gm had to rise to 10.5 mS for the drive Gm with the wider ladder.
+
 ## Limits of the estimate
 
 You should compare a redesigned circuit with the table term by term, and read the total as an estimate only. The following are left out or approximated:
