@@ -52,7 +52,7 @@ Every transistor figure comes from one `signoff run signoff/majorband.toml` on t
 | Offset after calibration | extracted | 0.66 mV | 0.82 mV | 0.54 mV | within 8 mV |
 | Calibration time | extracted | 81.4 ns | 81.4 ns | 81.4 ns | at most 100 ns |
 | Supply power, LO drive excluded | extracted | 8.36 mW | | | at most 16 mW |
-| LO-to-baseband isolation | extracted | 62.6 dB | 62.6 dB | 62.8 dB | at least 40 dB (stretch) |
+| LO-to-baseband isolation | extracted | 62.6 dB | 62.6 dB | 62.8 dB | at least 40 dB (stretch); 39.0, 38.4 and 39.0 dB worst of 16 samples (records) |
 | DSB noise figure, .noise estimate | extracted | 8.0 dB | 7.4 dB | 8.4 dB | at most 12 dB (stretch) |
 | Common-mode loop phase margin | extracted | 60.8 deg | 53.8 deg | 67.0 deg | at least 45 deg |
 
