@@ -106,6 +106,15 @@ def test_code_pwl_holds_each_code():
 
 
 
+def compiled_model(folder):
+    """The Verilog-A model compiled into folder, with ngspice there to run it."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is missing"
+    osdi = folder / "majorband_mixer.osdi"
+    subprocess.run(["openvaf", os.path.join(ROOT, "model", "majorband_mixer.va"), "-o", str(osdi)], check=True)
+    return osdi
+
+
 def model_ports(osdi, lo_amp="0.4"):
     """The model instance with its RF terminations, LO, mid code and control preamble."""
     return f"""rrfp rfp_s rfp 50
@@ -138,10 +147,7 @@ def test_slope_known_and_refused():
 
 def test_model_two_tone_matches_its_terms(tmp_path):
     print("Verilog-A model: IIP3 and gain of a two-tone run against its own terms")
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is missing"
-    osdi = tmp_path / "majorband_mixer.osdi"
-    subprocess.run(["openvaf", os.path.join(ROOT, "model", "majorband_mixer.va"), "-o", str(osdi)], check=True)
+    osdi = compiled_model(tmp_path)
     a1, a3, f_pole = 3.0, -30.0, 350e6
     card = model_fit.model_card("majorband", {"a1_mid": a1, "a3_mid": a3, "f_pole": f_pole})
     emf = measure.available_amplitude(-25.0)
@@ -207,10 +213,7 @@ def test_switching_voltage_limits():
 
 def test_model_lo_law(tmp_path):
     print("Verilog-A model: conversion at 0.4 and 0.3 V of LO against the tanh law")
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is missing"
-    osdi = tmp_path / "majorband_mixer.osdi"
-    subprocess.run(["openvaf", os.path.join(ROOT, "model", "majorband_mixer.va"), "-o", str(osdi)], check=True)
+    osdi = compiled_model(tmp_path)
     a1, f_pole, v_sw = 3.0, 350e6, 0.2
     card = model_fit.model_card("majorband", {"a1_mid": a1, "a3_mid": -1e-3, "f_pole": f_pole, "v_sw": v_sw})
     emf = measure.available_amplitude(-30.0)
