@@ -1,7 +1,8 @@
 * RF input ladder and degeneration coils
 
 * The ladder is a third-order 0.1 dB Chebyshev bandpass per side (series, shunt, series)
-* from 50 Ohm, over 3.168 to 4.752 GHz. Its last series section is the driver's own input:
+* from 50 Ohm, designed over 3.05 to 4.95 GHz so that the MIM corners keep S11 over
+* 3.168 to 4.752 GHz. Its last series section is the driver's own input:
 * Lg and Ls with C_T (Cgs and a gate-source MIM), whose real part gm*Ls/C_T is the load
 * resistor of the prototype. There is no resistor at the gate, so the gate sees the passive
 * voltage gain 1/(omega*C_T*50 Ohm) of the matched series resonator.
@@ -9,7 +10,7 @@
 
 .subckt rf_match rfp rfn gp gn sp sn vg_rf vss
 
-* port series resonator, 5.19 nH and 0.325 pF
+* port series resonator, 4.32 nH and 0.388 pF
 l1p rfp l1p_r 4.32n
 r1p l1p_r l1p_c 10.75
 xc1p l1p_c ap sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
@@ -17,7 +18,7 @@ l1n rfn l1n_r 4.32n
 r1n l1n_r l1n_c 10.75
 xc1n l1n_c an sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8
 
-* shunt resonator, 0.729 nH and 2.31 pF
+* shunt resonator, 0.873 nH and 1.92 pF
 * The coil returns to vg_rf and carries the gate bias through Lg.
 l2p ap l2p_r 0.873n
 r2p l2p_r vg_rf 2.17
@@ -32,7 +33,7 @@ rgp lgp_r gp 6.52
 lgn an lgn_r 2.62n
 rgn lgn_r gn 6.52
 
-* gate-source MIM, C_T near 0.325 pF with the driver's Cgs
+* gate-source MIM, C_T near 0.388 pF with the driver's Cgs
 xcgsp gp sp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 xcgsn gn sn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
@@ -40,7 +41,8 @@ xcgsn gn sn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 * The differential signal cancels at vg_rf, so the cap only has to hold common mode.
 xcdec vg_rf vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* degeneration, 1.75 nH per side, sets gm*Ls/C_T near 37 Ohm
+* degeneration, 1.7 nH per side
+* gm*Ls/C_T and the coil losses make the 50 Ohm load of the prototype
 lsp sp lsp_r 1.7n
 rsp lsp_r vss 4.23
 lsn sn lsn_r 1.7n

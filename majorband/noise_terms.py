@@ -1,5 +1,6 @@
 """Noise figure terms of the noise bench."""
 
+from dataclasses import dataclass
 import math
 import os
 import sys
@@ -25,13 +26,13 @@ CODE_NETS = {f"{prefix}{bit}" for prefix in ("c", "cb") for bit in [*range(6), "
 OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch")
 
 
+@dataclass
 class Device:
-    def __init__(self, path, model, nets, block, block_nets):
-        self.path = path
-        self.model = model
-        self.nets = nets
-        self.block = block
-        self.block_nets = block_nets
+    path: str
+    model: str
+    nets: list
+    block: tuple
+    block_nets: list
 
     def __repr__(self):
         return f"{self.path} ({self.model} in {self.block}: {' '.join(self.block_nets)})"
