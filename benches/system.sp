@@ -40,14 +40,14 @@ ren en_s en 50
 * The d_cosim delay is the routed block's latest arrival at code, done and half
 * after the rising edge at its clk port, at the slow Liberty corner
 * (ss_n40C_1v60, 5% late derate), with the clk driver and the clock tree:
-* clk_to_code_slow_ns = 1.4584 from scripts/flow.sh on the trim logic with
+* clk_to_code_slow_ns = 1.4590 from scripts/flow.sh on the trim logic with
 * the half bit (code[5] is the latest of the eight outputs). The code
 * then reaches the DAC switch gates 1.5 to 1.6 ns after the rising clock
 * crossing, and the strobe chain in mixer_top strobes the comparator at
 * least 4 ns later. done and half leave the logic at the same edge as the
 * last code change, through the same kind of bridge.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4584n)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4590n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
 atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] trim_logic

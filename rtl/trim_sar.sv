@@ -56,14 +56,7 @@ module trim_sar (
         end
     end
 
-    // raise half with done
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            half <= 1'b0;
-        else if (start && !idle)
-            half <= 1'b0;
-        else if (start || busy)
-            half <= trial == 6'b000001;
-    end
+    // The half-LSB step is applied exactly while done is high.
+    assign half = done;
 
 endmodule

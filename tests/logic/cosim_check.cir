@@ -17,7 +17,7 @@ ven en 0 pwl(0 0 40.05n 0 40.15n {vdd} 140n {vdd} 140.1n 0)
 * The d_cosim delay is the routed clk-to-code figure at the slow Liberty
 * corner, as in the system bench.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4584n)
+.model trim_logic d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4590n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
 atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] trim_logic
