@@ -86,8 +86,8 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Failed checks of the self-checking bench | logic | 0 | 0 | met, RTL in Icarus |
 | Unknown outputs after reset | logic | 0 | 0 | met, RTL in Icarus |
 | Routing violations | flow | 0 | 0 | met, routed trim_sar |
-| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.282 ns | met, routed trim_sar |
-| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.158 ns | met, routed trim_sar |
+| Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.281 ns | met, routed trim_sar |
+| Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.155 ns | met, routed trim_sar |
 
 Every bench except the system bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 3 --benches s11,baseband,stability,trim,noise,comparator,startup,gain,two_tone`), with the core extracted. The system bench was not rerun there for lack of time. Every locked row is met at every crossing, and the gain is at least 11.7 dB at each. Four project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at ss, -40 C, 1.7 V with low passives (0.165 mA) and at ff, 85 C, 1.9 V with high passives (0.324 mA), the cm_loop gain margin at ss, -40 C, 1.7 V with low passives (27.7 dB against 29 dB), the gain spread margin at ff, 85 C, 1.9 V with high passives (1.74 dB against 1.5 dB), and the comparator bench, 12 of 16 at ff, -40 C, 1.9 V and at ff, 85 C, 1.9 V with high passives. The generated table is the note on the corner crossings table.
 

@@ -64,7 +64,7 @@ The system bench ran 16 fixed-seed mismatch samples at tt in the same run. The u
 
 | Offset, 16 samples at tt | Mean | Sigma | Range |
 |---|---|---|---|
-| Before trim | 0.10 mV | 6.75 mV | -13.65 to 13.94 mV |
+| Before trim | 0.09 mV | 6.75 mV | -13.65 to 13.94 mV |
 | After trim | -0.50 mV | 1.05 mV | -2.39 to 1.52 mV |
 
 At ss_cold and ff_hot the 16 samples of each corner end between -2.41 and 2.06 mV after trim. The trim-search record on the model (records/trim_search.csv) was made on the previous circuit and has not been rerun.
