@@ -358,8 +358,9 @@ of the models configuration at tt, ss_cold and ff_hot.
        longer follows the transistors.
      - Minor
      - No fix in the model, because the design keeps the driver saturated.
-       The agreement row catches the case.
-     - fault ``vlo_cm_divider_half`` (``spec:model_agreement``, 3.06 dB at
+       On the low-noise input the model is fitted from the faulty runs and
+       follows them, so the driver's saturation row catches the case.
+     - fault ``vlo_cm_divider_half`` (``spec:saturation_margin``, -23 mV at
        ss_cold)
 
 Review of the drawn and extracted design

@@ -80,6 +80,19 @@ def driver_terms(time, current, flo_hz, amplitude, start, stop):
     return g1, g3
 
 
+def held_cubic(g1_held, g1_tail, g3_tail):
+    """Third-order term of the RF path, referred to its held-tail current.
+
+    The linear term is the current into held tails, because the quad's
+    conversion is fitted from current injected at those nodes. The cubic comes
+    from the current in the tail coils with the quad running, whose drain swing
+    is the circuit's, and keeps its ratio to the linear term.
+    """
+    if g1_held <= 0 or g1_tail <= 0:
+        raise measure.MeasureError("no RF current")
+    return g3_tail * g1_held / g1_tail
+
+
 def quad_terms(time, vout, current, f_pole, start, stop):
     """Conversion transimpedance and its third-order term from injected tail tones.
 

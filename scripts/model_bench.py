@@ -126,14 +126,14 @@ def transistor_runs(folder, header, netlist, vdd, bands):
         baseband_deck = write_deck(folder, "baseband.sp", common)
         jobs["baseband"] = pool.submit(run_deck, folder, baseband_deck, [])
 
-        # The RF path holds the quad tails at their average with the LO running.
+        # The RF path's .ac holds the quad tails at their average with the LO running.
         results["offset"] = jobs["offset"].result()
         plot = raw.last(os.path.join(folder, "offset.raw"))
         time = plot["time"].real
         start, stop = model_fit.offset_windows()[0]
         tails = [measure.mean(time, plot[node].real, start, stop) for node in ("tp", "tn")]
         rf_deck = write_deck(folder, "rf.sp", dict(common, VTP=f"{tails[0]:.6g}", VTN=f"{tails[1]:.6g}",
-                                                 TONE_EMF=f"{amplitude(RF_TONE_DBM):.9g}", BANDS=" ".join(map(str, bands))))
+                                                 TONE_EMF=f"{amplitude(RF_TONE_DBM):.9g}", LO_AMP=LO_AMP, BANDS=" ".join(map(str, bands))))
         jobs["rf"] = pool.submit(run_deck, folder, rf_deck, [f"rf_{band}.raw" for band in bands])
 
         # Queue the second LO drive behind the RF path, which sets the wall time.
@@ -166,7 +166,9 @@ def fit(folder, logs, vdd, bands):
         key = model_fit.BAND_KEYS[band]
         g1_ac = echoed(logs["rf"], f"g1_{band}")
         plot = raw.last(os.path.join(folder, f"rf_{band}.raw"))
-        g1_tone, g3 = model_fit.driver_terms(plot["time"].real, plot["irf"].real, band * 1e6, amplitude(RF_TONE_DBM), start, stop)
+        g1_tail, g3_tail = model_fit.driver_terms(plot["time"].real, plot["irf"].real, band * 1e6, amplitude(RF_TONE_DBM), start,
+                                                  stop)
+        g3 = model_fit.held_cubic(g1_ac, g1_tail, g3_tail)
         plot = raw.last(os.path.join(folder, f"quad_{band}.raw"))
         z0, c3 = model_fit.quad_terms(plot["time"].real, plot["vout"].real, QUAD_TONE_AMPS, f_pole, *quad_window)
         a1, a3 = model_fit.conversion(g1_ac, g3, z0, c3)
@@ -174,7 +176,7 @@ def fit(folder, logs, vdd, bands):
         # a hard-switched quad gives 2/pi of the tail current to each side's load
         efficiency = z0 / (4 / math.pi * r_side)
         say(f"model_g1_{band}_ms", 1e3 * g1_ac)
-        say(f"model_g1_tone_ratio_{band}", g1_tone / g1_ac)
+        say(f"model_tail_ratio_{band}", g1_tail / g1_ac)
         say(f"model_g3_{band}", g3)
         say(f"model_z0_{band}_ohm", z0)
         say(f"model_c3_{band}", c3)

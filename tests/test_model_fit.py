@@ -37,6 +37,13 @@ def test_driver_terms_refuse_missing_tone():
         model_fit.driver_terms(time, 6e-3 * x, LO_HZ, 0.03, 0, PERIOD)
 
 
+def test_held_cubic_keeps_ratio():
+    print("held cubic: the tail current's cubic over its linear term, on the held current")
+    assert model_fit.held_cubic(20e-3, 10e-3, 0.1) == pytest.approx(0.2)
+    with pytest.raises(measure.MeasureError):
+        model_fit.held_cubic(20e-3, 0, 0.1)
+
+
 def test_two_tone_refuses_swapped_order():
     print("two tones: swapped order")
     time, x = two_tones((132e6, 165e6), 0.01)

@@ -16,6 +16,16 @@ None in the model, because the design keeps the driver saturated at every corner
 
 ## After the low-noise input
 
-With the low-noise input the quad gate divider fault is no longer caught. The driver keeps its headroom when vlo_cm falls, so the model follows the transistors at tt and ff_hot (gain_delta_db of -0.62 and -0.61 dB with the fault, -0.62 and -0.59 dB without), and at ss_cold the model bench stops on its IM3 slope check, which is a crash and not a catch. The run was `signoff run signoff/majorband.toml --only faults`, cut short by a time-out after the fault runs had finished. The fault stays in the configuration as a listed miss in signoff/pending.
+With the low-noise input the quad gate divider fault is no longer caught. The driver keeps its headroom when vlo_cm falls, so the model follows the transistors at tt and ff_hot (gain_delta_db of -0.62 and -0.61 dB with the fault, -0.62 and -0.59 dB without), and at ss_cold the model bench stops on its IM3 slope check, which is a crash and not a catch. The run was `signoff run signoff/majorband.toml --only faults`, cut short by a time-out after the fault runs had finished. The fault then stood in the configuration as a listed miss in signoff/pending.
+
+The model cannot catch it on this circuit. With the fault at ss_cold the held-tail RF current falls from 22.9 to 8.3 mS at 3.960 GHz and the transistor gain from 14.1 to 7.7 dB, and the model is fitted from the same faulty runs, so its gain follows (a1 falls by the same 6.1 dB). The fit itself fails there, because the quad's conversion no longer falls with the LO and v_sw sits at its floor, which makes the model's IM3 slope 2.89 at 3.432 GHz. The trim bench on the same copy reads what the fault does to the circuit (`signoff sim signoff/majorband.toml trim --corner tt,ss_cold,ff_hot` on a patched copy):
+
+| Corner | Tail (V) | Driver Vds less Vdsat (mV) | Bleed-2 current (mA) |
+|---|---|---|---|
+| tt | 0.332 | 114 | 0.361 |
+| ss_cold | 0.196 | -23 | 0.671 |
+| ff_hot | 0.456 | 157 | 0.304 |
+
+The fault now names saturation_margin, which it fails at ss_cold, because the driver leaving saturation is the harm that the patch describes. bleed2_budget also fails at every corner.
 
 A second model fault now moves the agreement: the drain MIM of the tail network drawn 13 um square instead of 6.5 um (tests/faults/tail_mim_size.patch). The tail coil then resonates inside the band, where the held tails of the model's RF deck see a different load from the running quad. With it, gain_delta_db reads 1.32 to 1.44 dB over the corners (`signoff sim signoff/majorband.toml model --corner tt,ss_cold,ff_hot` on a patched copy). The quad reference diode at five fingers instead of eleven was also tried and moved nothing past its row: gain_delta_db -0.68 to -0.86 dB and iip3_dbm -5.0 to -6.3 dBm.

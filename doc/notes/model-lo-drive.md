@@ -24,4 +24,4 @@ The model's gain moves with the LO exactly as the quad's conversion does. The tr
 
 The limiter switches in about 20 ps, so the model runs now take a 1 ps step. With 2 ps the model's gain read 0.01 dB low and an IM3 slope reached 3.02.
 
-The planted fault vlo_cm_divider_half is still caught by model_agreement. On a patched copy of the project the model bench gave gain_delta_db of 1.07 dB at tt, 3.08 dB at ss_cold and 0.13 dB at ff_hot, and gain_delta_lo300_db of 1.29, 4.01 and 0.19 dB.
+On the circuit before the low-noise input, the planted fault vlo_cm_divider_half was still caught by model_agreement. On a patched copy of the project the model bench gave gain_delta_db of 1.07 dB at tt, 3.08 dB at ss_cold and 0.13 dB at ff_hot, and gain_delta_lo300_db of 1.29, 4.01 and 0.19 dB. The note on the model agreement fault says why the fault names the saturation row on the low-noise input.
