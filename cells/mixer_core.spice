@@ -8,7 +8,7 @@
 + c5 c4 c3 c2 c1 c0 cb5 cb4 cb3 cb2 cb1 cb0 ch cbh vdd vss
 
 * driver pair, 16 fingers of 2 um
-* gm near 10.5 mS at 1.5 mA, with Ls and the ladder's C_T, gives the 50 Ohm input
+* gm near 10.5 mS at 1.6 mA (tt), with Ls and the ladder's C_T, gives the 50 Ohm input
 XD1 dp gp sp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=16 mult=16
 XD2 dn gn sn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.29 as=0.319 pd=2.29 ps=2.519 m=16 mult=16
 

@@ -63,8 +63,9 @@ cbn bbn 0 0.5p
 .control
 set num_threads=1
 
-* RF current per side at the band centres, 0.5 V available
-ac lin 3 3.432g 4.488g
+* RF current per side at each band's first tone, 132 MHz above its LO, 0.5 V available
+* The tail network tilts the RF path by about 0.5 dB over those 132 MHz.
+ac lin 3 3.564g 4.620g
 let irf = (i(vtp) - i(vtn))/2
 let g1 = mag(irf)/0.5
 let g1_3432 = g1[0]

@@ -29,3 +29,15 @@ The model cannot catch it on this circuit. With the fault at ss_cold the held-ta
 The fault now names saturation_margin, which it fails at ss_cold, because the driver leaving saturation is the harm that the patch describes. bleed2_budget also fails at every corner.
 
 A second model fault now moves the agreement: the drain MIM of the tail network drawn 13 um square instead of 6.5 um (tests/faults/tail_mim_size.patch). The tail coil then resonates inside the band, where the held tails of the model's RF deck see a different load from the running quad. With it, gain_delta_db reads 1.32 to 1.44 dB over the corners (`signoff sim signoff/majorband.toml model --corner tt,ss_cold,ff_hot` on a patched copy). The quad reference diode at five fingers instead of eleven was also tried and moved nothing past its row: gain_delta_db -0.68 to -0.86 dB and iip3_dbm -5.0 to -6.3 dBm.
+
+## After the linear term moved to the tone
+
+The model's linear term is now read at each band's first tone, 132 MHz above the LO, rather than at the band centre, where the tail network's slope had put the model 0.6 dB under the transistors (note on the model IIP3 with the tails held). With that change the model also follows a wrong tail MIM. With the MIM drawn 11 um square instead of the new 5.5 um, gain_delta_db reads 0.13 dB at tt, while the transistor gain falls to 11.63, 9.59 and 6.99 dB over the bands, a spread of 4.64 dB (`signoff sim signoff/majorband.toml model gain --corner tt` on a patched copy). The tail MIM fault therefore names gain_spread.
+
+The model's own limiting switch is guarded by a fault in the Verilog-A source (tests/faults/model_lo_linear.patch), which multiplies by the LO linearly as the model did before. It leaves model_agreement at -0.05 dB and moves model_agreement_lo300 to -2.20 dB at tt.
+
+| Fault | Caught by, before the low-noise input | Caught by, now |
+|---|---|---|
+| vlo_cm_divider_half | model_agreement | saturation_margin (-23 mV at ss_cold) |
+| tail_mim_size | (new with the low-noise input) model_agreement | gain_spread (4.64 dB at tt) |
+| model_lo_linear | (new) | model_agreement_lo300 (-2.20 dB at tt) |

@@ -19,3 +19,13 @@ The linear term still comes from the .ac with the tails held. The two-tone runs 
 | ff_hot | -0.88 | -2.87 | -0.59 |
 
 The model stays under the transistor two-tone at every corner, because the driver's and the quad's cubic terms are still added in magnitude. The tail MIM fault still moves the agreement by 1.36 dB at tt.
+
+## Linear term at the tone
+
+The model sat 0.6 dB under the transistors at every corner. Its linear term came from the .ac at the band centre, while the gain check and the two tones sit 132 and 165 MHz above the LO, where the tail network has already lifted the RF current by about 0.5 dB (the held-tail current at the first tone was 1.05 to 1.06 times that at the centre). The .ac now runs at each band's first tone. With that change and the 5.5 um tail MIM (note on the tail coils' tilt), the same command gives:
+
+| Corner | iip3_dbm | model_agreement (dB) | model_agreement_lo300 (dB) |
+|---|---|---|---|
+| tt | -2.65 | -0.05 | 0.01 |
+| ss_cold | -3.50 | -0.08 | 0.03 |
+| ff_hot | -2.48 | -0.05 | -0.01 |
