@@ -18,7 +18,9 @@ V_SW_FLOOR = 0.01
 V_SW_CEILING = 100.0
 
 # offset run: the codes in order, their window length and the LO settling before the first
-OFFSET_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+# Bit 6 of an offset code is the half-LSB pin, so 64 is the half unit alone.
+OFFSET_CODES = (0, 1, 2, 4, 8, 16, 32, 63, 64)
+HALF_BIT = 6
 OFFSET_SETTLE = 40e-9
 OFFSET_WINDOW = 14e-9
 OFFSET_AVERAGE = 40 / 3.96e9
@@ -183,6 +185,14 @@ def offset_terms(levels):
     steps = [levels[1 << bit] - base for bit in range(6)]
     error = levels[63] - (base + sum(steps))
     return base, steps, error
+
+
+def half_step(levels):
+    """Step of the half-LSB unit from the offset run."""
+    half = 1 << HALF_BIT
+    if 0 not in levels or half not in levels:
+        raise measure.MeasureError("no offset with the half unit alone")
+    return levels[half] - levels[0]
 
 
 def slope(powers_dbm, amplitudes):

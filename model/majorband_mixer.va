@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
+module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0, dh);
     inout rfp, rfn, lop, lon, bbp, bbn;
-    input d5, d4, d3, d2, d1, d0;
-    electrical rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0;
+    input d5, d4, d3, d2, d1, d0, dh;
+    electrical rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0, dh;
     electrical bb;
 
     // band centres and the LO in use
@@ -30,7 +30,7 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
     parameter real f_pole = 350e6 from (0:inf);
     parameter real v_cm = 1.42;
 
-    // offset at code 0 and the step of each code bit
+    // offset at code 0, the step of each code bit and of the half-LSB bit
     parameter real v_os0 = -0.06;
     parameter real step5 = 0.064;
     parameter real step4 = 0.032;
@@ -38,6 +38,7 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
     parameter real step2 = 0.008;
     parameter real step1 = 0.004;
     parameter real step0 = 0.002;
+    parameter real step_h = 0.001;
     parameter real v_th = 0.9;
     parameter real v_edge = 0.05 from (0:inf);
 
@@ -104,7 +105,8 @@ module majorband_mixer(rfp, rfn, lop, lon, bbp, bbn, d5, d4, d3, d2, d1, d0);
             + step3 * bit_level(V(d3), v_th, v_edge)
             + step2 * bit_level(V(d2), v_th, v_edge)
             + step1 * bit_level(V(d1), v_th, v_edge)
-            + step0 * bit_level(V(d0), v_th, v_edge);
+            + step0 * bit_level(V(d0), v_th, v_edge)
+            + step_h * bit_level(V(dh), v_th, v_edge);
 
         // The product of two sines carries half the amplitude at the
         // difference frequency, so the conversion is doubled.

@@ -107,6 +107,8 @@ def code_sources(vdd):
     for bit in range(5, -1, -1):
         points = " ".join(f"{t:.6g} {v:.6g}" for t, v in model_fit.code_pwl(bit, vdd))
         lines.append(f"vc{bit} c{bit}_s 0 pwl({points})")
+    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in model_fit.code_pwl(model_fit.HALF_BIT, vdd))
+    lines.append(f"vch ch_s 0 pwl({points})")
     return "\n".join(lines)
 
 
@@ -213,11 +215,13 @@ def fit(folder, logs, vdd, bands):
         levels[code] = measure.mean(time, plot["vout"].real, start, stop)
         say(f"model_offset_code{code}_mv", 1e3 * levels[code])
     base, steps, error = model_fit.offset_terms(levels)
+    step_half = model_fit.half_step(levels)
     start, stop = model_fit.offset_windows()[0]
     v_cm = measure.mean(time, plot["vcm"].real, start, stop)
     say("model_v_cm", v_cm)
     say("model_superposition_error_mv", 1e3 * error)
-    params.update(v_lo=2 * LO_AMP, f_pole=f_pole, v_cm=v_cm, v_os0=base, v_th=vdd / 2)
+    say("model_half_step_mv", 1e3 * step_half)
+    params.update(v_lo=2 * LO_AMP, f_pole=f_pole, v_cm=v_cm, v_os0=base, v_th=vdd / 2, step_h=step_half)
     for bit, value in enumerate(steps):
         params[f"step{bit}"] = value
     return params

@@ -216,23 +216,8 @@ def write_deck(folder, card, draw, v_os0, comparator):
     left = re.findall(r"@[A-Z_0-9]+@", text)
     if left:
         raise RecordError(f"trim_search.sp keeps placeholders {sorted(set(left))}")
-    text = with_half_output(text)
     with open(os.path.join(folder, "trim_search.sp"), "w") as handle:
         handle.write(text)
-
-
-def with_half_output(text):
-    """The deck with the half bit added to the trim logic's outputs.
-
-    The model has no half input, so half ends on a bridge output that
-    nothing else reads, and the residuals leave out its half step.
-    """
-    text, logic_count = re.subn(r"^(atrim\s.*\bdone_d)(\]\s+trim_logic\s*)$", r"\1 half_d\2", text, flags=re.M)
-    text, bridge_count = re.subn(r"^(atrim_out\s.*\bdone_d)\] \[(.*\bdone)(\]\s+trim_dac\s*)$",
-                                 r"\1 half_d] [\2 half\3", text, flags=re.M)
-    if logic_count != 1 or bridge_count != 1:
-        raise RecordError("trim_search.sp has no single trim logic and output bridge ending on done")
-    return text
 
 
 def run_draw(folder, draw):

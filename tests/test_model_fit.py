@@ -100,12 +100,20 @@ def test_offset_terms():
         model_fit.offset_terms(levels)
 
 
+def test_half_step():
+    print("half step: the half unit alone against code 0, refused when absent")
+    levels = {0: -0.064, 64: -0.063}
+    assert model_fit.half_step(levels) == pytest.approx(0.001)
+    with pytest.raises(measure.MeasureError):
+        model_fit.half_step({0: -0.064})
+
+
 def test_code_pwl_holds_each_code():
     print("code PWL: level of every bit in every window")
     vdd = 1.8
     for index, (start, stop) in enumerate(model_fit.offset_windows()):
         code = 0
-        for bit in range(6):
+        for bit in range(model_fit.HALF_BIT + 1):
             times, levels = zip(*model_fit.code_pwl(bit, vdd))
             level = np.interp((start + stop) / 2, times, levels)
             code |= int(level > vdd / 2) << bit
@@ -136,7 +144,8 @@ vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
-nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
+vdh dh 0 0
+nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 dh majorband
 .control
 pre_osdi {osdi}
 set num_threads=1

@@ -1,6 +1,7 @@
 """Trim record offsets, search and statistics against known answers."""
 
 import math
+import re
 import os
 import sys
 
@@ -131,18 +132,15 @@ def test_parameter_file_parsed_and_refused():
         trim_record.parse_params(CARD.replace(".param vdd=1.8\n", ""))
 
 
-def test_half_output_added_to_deck():
-    print("deck: half added after done on the trim logic and its bridge, refused when absent")
+def test_deck_carries_half_to_the_model():
+    print("deck: the trim logic gives every bit of the d_cosim shell, and half reaches the model")
     with open(trim_record.DECK) as handle:
-        original = handle.read()
-    text = trim_record.with_half_output(original)
-    logic = [line for line in text.splitlines() if line.startswith("atrim ")]
-    bridge = [line for line in text.splitlines() if line.startswith("atrim_out ")]
-    assert logic == ["atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] "
-                     "trim_logic"]
-    assert bridge == ["atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] "
-                      "[code5 code4 code3 code2 code1 code0 done half] trim_dac"]
-    with pytest.raises(trim_record.RecordError):
-        trim_record.with_half_output(original.replace("atrim_out", "* atrim_out"))
-    with pytest.raises(trim_record.RecordError):
-        trim_record.with_half_output("atrim [a] [b done_d] trim_logic\n")
+        deck = handle.read()
+    with open(os.path.join(trim_record.ROOT, "rtl", "trim_sar_cosim.v")) as handle:
+        width = re.search(r"output\s+wire\s+\[(\d+):0\]\s+out", handle.read())
+    assert width
+    logic = re.search(r"^atrim \[[^]]*\] \[([^]]*)\] trim_logic$", deck, re.M)
+    assert logic and len(logic.group(1).split()) == int(width.group(1)) + 1
+    assert logic.group(1).split()[-2:] == ["done_d", "half_d"]
+    model = re.search(r"^nmix (.*) majorband$", deck, re.M)
+    assert model and model.group(1).split()[-7:] == ["code5", "code4", "code3", "code2", "code1", "code0", "half"]

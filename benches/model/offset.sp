@@ -12,9 +12,6 @@ xiref iref vdd bench_iref
 
 xdut rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd 0 mixer_top
 
-* half-LSB trim bit held low through 50 Ohm
-rhalf half 0 50
-
 * terminate the RF port, 100 Ohm balun
 rrfp rfp 0 50
 rrfn rfn 0 50
@@ -37,6 +34,7 @@ rc3 c3_s code3 50
 rc2 c2_s code2 50
 rc1 c1_s code1 50
 rc0 c0_s code0 50
+rch ch_s half 50
 
 * load the outputs
 cbp bbp 0 0.5p

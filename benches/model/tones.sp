@@ -21,15 +21,16 @@ vlon lon_s 0 sin(0 {lo_amp} {flo_mhz*1e6} 0 0 180)
 rlop lop_s lop 50
 rlon lon_s lon 50
 
-* hold the code at 100000
+* hold the code at 100000, half low
 vd5 d5 0 {vdd}
 vd4 d4 0 0
 vd3 d3 0 0
 vd2 d2 0 0
 vd1 d1 0 0
 vd0 d0 0 0
+vdh dh 0 0
 
-nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 majorband
+nmix rfp rfn lop lon bbp bbn d5 d4 d3 d2 d1 d0 dh majorband
 
 .control
 pre_osdi @OSDI@

@@ -31,11 +31,11 @@ ren en_s en 50
 * between d_cosim and the dac_bridge and ended on a code other than the
 * search's own result. Which draws did so changed with the folder of the run.
 .model trim_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model trim_logic d_cosim(simulation="@LOGIC@" delay=1.4272n)
+.model trim_logic d_cosim(simulation="@LOGIC@" delay=1.4590n)
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 atrim_in [clk rst_n en comp] [clk_d rst_n_d en_d comp_d] trim_adc
-atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d] trim_logic
-atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d] [code5 code4 code3 code2 code1 code0 done] trim_dac
+atrim [clk_d rst_n_d en_d comp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] trim_logic
+atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] [code5 code4 code3 code2 code1 code0 done half] trim_dac
 
 * comparator strobed on the falling clock edge
 * comparator_offset is referred to the mixer output and added to it, so comp
@@ -50,15 +50,15 @@ astrobe_clk clk_d clk_b_d strobe_inv
 astrobe above_d clk_b_d null null comp_q_d null strobe_ff
 acomp_out [comp_q_d] [comp] trim_dac
 
-nmix rfp rfn lop lon bbp bbn code5 code4 code3 code2 code1 code0 majorband
+nmix rfp rfn lop lon bbp bbn code5 code4 code3 code2 code1 code0 half majorband
 
 .control
 pre_osdi @OSDI@
 set num_threads=1
-save v(bbp) v(bbn) v(en) v(done) v(comp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(bbp) v(bbn) v(en) v(done) v(half) v(comp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10p 125n 0 50p
 let vout = v(bbp) - v(bbn)
-write trim_search.raw vout v(en) v(done) v(comp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write trim_search.raw vout v(en) v(done) v(half) v(comp) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "trim draw @DRAW@ done"
 .endc
 .end

@@ -208,19 +208,19 @@ The picture below is made by `make layout-png` from the built layout.
 
 ## Model
 
-model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`). The RF input x passes a cubic a1·x + a3·x³, held at its peak beyond the point where its slope reaches zero, and is multiplied by the quad's limiting switch, tanh(v_lo/v_sw) of the LO voltage v_lo, divided by the fundamental of that switch at the nominal 0.8 V differential peak. At the nominal drive the conversion is the fitted one, and a weaker LO costs only what the switch loses. The product and the offset pass one output pole. The offset is v_os0 plus one step for each code bit, so the DAC's departure from binary weights is kept. a1 and a3 are given at the three band centres and interpolated in the LO frequency.
+model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`). The RF input x passes a cubic a1·x + a3·x³, held at its peak beyond the point where its slope reaches zero, and is multiplied by the quad's limiting switch, tanh(v_lo/v_sw) of the LO voltage v_lo, divided by the fundamental of that switch at the nominal 0.8 V differential peak. At the nominal drive the conversion is the fitted one, and a weaker LO costs only what the switch loses. The product and the offset pass one output pole. The offset is v_os0 plus one step for each code bit and one for the half-LSB pin (dh, driven by half), so the DAC's departure from binary weights is kept. a1 and a3 are given at the three band centres and interpolated in the LO frequency.
 
 The model bench (scripts/model_bench.py) fits the model at each corner from block simulations of its own (benches/model):
 
 | Deck | What it gives |
 |---|---|
-| offset | offset at codes 0, 1, 2, 4, 8, 16, 32 and 63 with the LO running, output common mode, quad tail voltages |
-| rf | RF current per side into the held quad tails from an .ac at the band centres, and its third-order term from two tones at -20 dBm |
+| offset | offset at codes 0, 1, 2, 4, 8, 16, 32 and 63 and with the half unit alone, with the LO running, output common mode, quad tail voltages |
+| rf | RF current per side into the held quad tails from an .ac at each band's first tone (132 MHz above the LO), and its third-order term from two tones at -25 dBm with the tails free, the LO running and the current read in the tail coils |
 | quad | conversion from two tones of tail current (300 uA each, near a -25 dBm tone) to the output, with the LO running, and its third-order term, and a second run at 0.3 V of LO that fits v_sw |
 | baseband | output pole and load resistance with the quad switched |
 | gain | the whole circuit at 3.960 GHz, RF at -30 dBm, with 0.4 and 0.3 V of LO, for the comparison only |
 
-The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), and the lower resistor of the quad gate common-mode divider at half its length (caught by model_agreement, see the design note on model agreement). The model is then run with two tones at -40, -35 and -30 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm at both LO drives. The bench prints the fitted card, iip3_dbm, gain_delta_db and gain_delta_lo300_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
+The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), the lower resistor of the quad gate common-mode divider at half its length (caught by saturation_margin), the tail MIM at twice its side (caught by gain_spread), and a model that multiplies by the LO linearly (caught by model_agreement_lo300). The design note on the model agreement fault says why the first two no longer reach the model's rows. The model is then run with two tones at -40, -35 and -30 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm at both LO drives. The bench prints the fitted card, iip3_dbm, gain_delta_db and gain_delta_lo300_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
 
 ## Records
 
