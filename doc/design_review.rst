@@ -450,8 +450,120 @@ plan and the built circuits. N1 and N2 come from that reading.
      - The series-RLC input falls as 1/omega, which brought the spread back
        to the 3 dB limit.
      - Serious
-     - A MIM at each driver drain makes the tail coil resonate near 6 GHz,
-       and the quad is wider so that its source impedance lets it peak. The
+     - A MIM at each driver drain makes the tail coil resonate near 5.2 GHz
+       with the tails held, and the quad is wider so that its source
+       impedance lets it peak. The
        gain bench prints the tail network's tilt.
      - rows ``gain_spread_margin`` and ``rf_current_ratio``, gain bench
        (``rf_tilt_db``, ``gm_drive_*_ms``)
+
+Review of the low-noise input
+-----------------------------
+
+The change that built the low-noise input was read by one reviewer who had
+only the specification, the architecture and the change itself, and who ran
+nothing. Each finding was then checked with a run. R4 and R10 were not faults
+once simulated, and their runs are given here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The README and the datasheet gave figures from a sign-off run older
+       than the model and fault changes after it.
+     - Serious
+     - The tables are taken again from the fresh-clone run of this release.
+     - the README's results, which name their run
+   * - R2
+     - The model sat 0.6 dB under the transistors at every corner, and its
+       IIP3 was 4 to 5 dB pessimistic at ss_cold.
+     - Serious
+     - The linear term is read at each band's first tone, and the cubic from
+       the tail coils' current with the quad running. The agreement is now
+       -0.05 to -0.08 dB.
+     - rows ``model_agreement``, ``model_agreement_lo300`` and ``iip3``,
+       the note on the model IIP3 with the tails held
+   * - R3
+     - Bleed 1 takes a third of the driver current and the loads are
+       400 Ohm, against two thirds and 690 Ohm in the architecture, and the
+       output node carries more than 0.65 pF.
+     - Minor
+     - Kept. Bleed 1 is the largest noise term of a quiet input, so its
+       current was cut and degenerated, and the loads are as large as the
+       330 MHz pole row allows with the comparator chain on the outputs.
+       The note on the low-noise input gives each choice with its cost.
+     - rows ``pole_margin`` and ``noise_figure``, noise terms
+   * - R4
+     - The driver and bleed-1 currents in the comments might not follow
+       from the netlist.
+     - Note
+     - An operating point of the gain bench at tt reads 1.61 mA in the
+       driver and 1.10 mA in the quad per side, so bleed 1 carries 0.51 mA.
+       The driver comment now says 1.6 mA.
+     - gain bench (``quad_ma``)
+   * - R5
+     - The output_swing row asks for 150 mV of static margin, while the
+       architecture budgets 0.15 V of swing with 0.1 V of margin.
+     - Minor
+     - Not met. The row keeps the issue's figure, and the budget stands in
+       signoff/pending with its value.
+     - row ``output_swing``, signoff/pending
+   * - R6
+     - IIP3 misses the -3 dBm budget at one crossing on transistors and at
+       ss_cold in the model.
+     - Minor
+     - Not met, listed in signoff/pending. The -5 dBm row is met at every
+       corner and crossing.
+     - rows ``iip3_transistors`` and ``iip3``
+   * - R7
+     - The cm_loop phase margin is under its 60 degree budget at ss_cold
+       and at a fast cold crossing.
+     - Minor
+     - Listed in signoff/pending with its value. The 45 degree row is met.
+     - row ``cm_loop_stability``, ``make crossings``
+   * - R8
+     - The Verilog-A model had no half input, so the trim-search record
+       left out the half step.
+     - Minor
+     - The model takes dh with a fitted step_h from the offset run, and the
+       trim-search deck carries half from the logic to it.
+     - model bench (``model_half_step_mv``), tests of the fit and the deck
+   * - R9
+     - The tilt hangs on an undamped tank that the MIM corner, coil winding
+       capacitance and the LO amplitude could pull.
+     - Minor
+     - The drain MIM was cut to 5.5 um for the high capacitance crossing.
+       With 30 fF at each coil end the spread at tt reads 0.78 dB, and with
+       the LO at 0.36 and 0.44 V it reads 0.49 dB, the gain moving by
+       0.1 dB.
+     - row ``gain_spread_margin``, the note on the tail coils' tilt
+   * - R10
+     - Below the tail resonance the driver drain is inductive, which could
+       lower the input real part outside the band.
+     - Note
+     - With the quad switched the differential input resistance stays
+       between 22 and 109 Ohm from 1 to 10 GHz at tt.
+     - .ac of the s11 bench's deck from 1 to 10 GHz
+   * - R11
+     - Several documents and one fault patch were stale.
+     - Minor
+     - Brought to the circuit. Every fault patch now applies without fuzz.
+     - the patches in tests/faults
+   * - R12
+     - The two-tone bench holds the clock low, which the datasheet did not
+       ask of the user.
+     - Note
+     - The datasheet says that the clock is stopped after done.
+     - datasheet, two_tone bench
+   * - R13
+     - The calibration is not checked at the crossings.
+     - Minor
+     - The system bench is run at the seven crossings.
+     - ``make crossings``
+

@@ -29,7 +29,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell mixer for SKY130 that converts
 
 ## Start-up and calibration
 
-Hold rst_n low until the supply and iref have settled, then release it. Run the LO at 3.960 GHz, terminate the RF port and assert en. The search decides one bit per clock, starting from the trial code 100000, and done rises 81.4 ns after en at every corner. half rises with done and moves the output up by half a code step, which centres the residual that the search leaves below zero. The code and half then hold until the next rising edge of en or a reset. After a 20 ns supply ramp the output common mode ends within 1 mV of its reference.
+Hold rst_n low until the supply and iref have settled, then release it. Run the LO at 3.960 GHz, terminate the RF port and assert en. The search decides one bit per clock, starting from the trial code 100000, and done rises 81.4 ns after en at every corner. half rises with done and moves the output up by half a code step, which centres the residual that the search leaves below zero. The code and half then hold until the next rising edge of en or a reset. Stop clk after done, because the latch strobes on every falling edge and its kickback reaches the outputs as spurs at 100 MHz and its harmonics. The two-tone figures below are taken with the clock held low, and the gain figures with it running. After a 20 ns supply ramp the output common mode ends within 1 mV of its reference.
 
 ![Calibration trace](img/calibration_tt.png)
 

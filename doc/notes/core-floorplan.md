@@ -49,4 +49,4 @@ Every device size is set once at the top of layout/mixer_core.tcl (finger width,
 
 ## Loads at 400 Ohm
 
-The preamp input pair was then doubled for the comparator offset row, and its lowpass resistors halved, which loads the outputs through 1.5 kOhm and pulled the pole at ss_cold to 301 MHz (`signoff sim signoff/majorband.toml baseband --corner ss_cold --samples 0 -j 1`). The load segments are now 6.2 um long, for 400 Ohm, and the pole reads 351 MHz at ss_cold in the same command. The other nets did not move (`make layout-caps`).
+The preamp input pair was then doubled for the comparator offset row, and its lowpass resistors halved, which loads the outputs through 1.5 kOhm and pulled the pole at ss_cold to 301 MHz (`signoff sim signoff/majorband.toml baseband --corner ss_cold --samples 0 -j 1`). The load segments are now 6.2 um long, for 400 Ohm, and the pole reads 351 MHz at ss_cold in the same command. The other nets did not move (`make layout-caps`). With these loads the core measures 105.8 by 94.2 um (9964 um2), bbn carries 45.2 fF and all the wiring 1296 fF, and the table above keeps the figures of the 7.1 um draft.

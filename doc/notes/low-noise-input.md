@@ -19,15 +19,15 @@ On the schematic at tt the gate sees 1.78 times the available amplitude at 3.432
 
 ## Tail network
 
-A series-RLC input falls as 1/omega, 1.5 dB here from 3.432 to 4.488 GHz with the losses. Each tail coil (7.5 nH) resonates with a 6.5 um MIM at the driver drain and the drain capacitance near 6 GHz, so the current into the quad rises toward the top band. The peak is damped by the quad's source impedance, and with 16 um quad devices the tilt stayed under 1.8 dB. The quad devices are 24 um each, which gives 2.1 dB at tt (gain bench, rf_tilt_db) for about 10 fF more on each tail. A larger MIM lowered the resonance into the band and cost gain at 4.488 GHz at ss_cold.
+A series-RLC input falls as 1/omega, 1.5 dB here from 3.432 to 4.488 GHz with the losses. Each tail coil (7.5 nH) resonates with a 6.5 um MIM at the driver drain and the drain capacitance near 6 GHz, so the current into the quad rises toward the top band. The peak is damped by the quad's source impedance, and with 16 um quad devices the tilt stayed under 1.8 dB. The quad devices are 24 um each, which gives 2.1 dB at tt (gain bench, rf_tilt_db) for about 10 fF more on each tail. A larger MIM lowered the resonance into the band and cost gain at 4.488 GHz at ss_cold. The MIM was later cut to 5.5 um, so that its high corner leaves the resonance above the band (note on the tail coils' tilt).
 
 ## Bleeds and output side
 
 | Choice | Noise | Cost |
 |---|---|---|
 | bleed 1 at 0.5 mA, a third of the driver current, with 390 Ohm of source degeneration | F - 1 of 0.44 at tt, under the 0.5 budget | 0.2 V of the 1.2 V across bleed 1, and a scaled resistor in each bias slice |
-| loads of 460 Ohm | the output side refers to the input through the larger Gm | pole near 470 MHz on the schematic, so the loads carry 0.87 mA |
-| quad reference 260 uA, a quarter of the quad current | bleed 2 near 0.25 mA | none |
+| loads of 400 Ohm | the output side refers to the input through the larger Gm | the pole row with the comparator chain on the outputs (460 Ohm at first, cut to 400 Ohm when the preamp pair was doubled), so the loads carry about 0.95 mA |
+| quad reference 285 uA, a quarter of the quad current | bleed 2 near 0.25 mA | none |
 | bleed 2 at 12 fingers of 5/0.25 | 0.45 at tt | about 20 fF on each output, for 167 mV of saturation margin at ff_hot |
 | DAC units of 4/1 | 0.14 at tt | twice the DAC unit area, for the output swing at ff_hot |
 | cm_loop pair at L = 0.5 | 0.003 | phase margin 50 to 64 deg on the schematic, against 66 to 76 before |
