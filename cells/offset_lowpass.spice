@@ -2,9 +2,11 @@
 
 .subckt offset_lowpass bbp bbn fp fn vss
 
-* series arms, 1.5 kOhm each
-* The preamp input, about 460 fF per side with its Miller part, is most of the capacitance,
-* so the pole sits near 205 MHz at tt and moves with the input pair's bias.
+* series arms, 1.66 kOhm each
+* The preamp input, about 360 fF per side behind its cascodes, is most of
+* the capacitance, so the pole sits near 250 MHz at tt and 200 MHz at ff with
+* high passives. Shorter arms would settle faster but load bbp and bbn, which
+* lowers the baseband pole.
 xrp bbp fp vss sky130_fd_pr__res_high_po w=1.41 l=6
 xrn bbn fn vss sky130_fd_pr__res_high_po w=1.41 l=6
 

@@ -10,11 +10,12 @@ xtail tail clk_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=0.58 as=1.16
 xinp xa pp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4 mult=4
 xinn xb pn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.58 as=0.87 pd=4.58 ps=6.87 m=4 mult=4
 
-* cross-coupled pair
-xna outa outb xa vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb outb outa xb vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cross-coupled pair, two fingers a device
+* Their mismatch set more of the comparator offset than the input pair's.
+xna outa outb xa vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xnb outb outa xb vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xpa outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xpb outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
 * reset to vdd while clk_b is low
 * The inner nodes are reset too, so no charge is left from the last decision.

@@ -41,3 +41,13 @@ Three preamp and lowpass variants were run on the schematic (`comparator_offset`
 | pair 4 fingers, lowpass 1.5 kOhm, 6 kOhm loads, 150 uA | 0.84, 0.74, 0.99 mV | 12 of 16 at ss_cold with the old 667 Ohm stand-in, 16 of 16 at every corner with 460 Ohm |
 
 The third variant is kept. The doubled pair's drain capacitance lowers the preamp's output pole, so its loads were cut to 6 kOhm and its tail raised to 150 uA, which keeps the 0.45 V drop. Both comparator benches drove the chain from 667 Ohm, the loads of an earlier mixer. They now use 460 Ohm, the loads that the chain sees in mixer_top. The ff_hot sigma keeps only 1% of margin. A further step would raise the preamp gain, which cuts the latch's share.
+
+## After the cascodes
+
+The preamp later got cascodes to settle faster at the fast crossings (note on the comparator decisions at the fast crossings). With the cascodes alone, the row read 1.007 mV at ff_hot. With the mismatch of one block scaled away at a time, those 16 samples split into 0.83 mV from the preamp and 0.86 mV from the latch. Within the latch, the cross-coupled devices gave 0.58 mV and the input pair 0.48 mV. The preamp loads are therefore 2.85 um strips, and the cross-coupled devices have two fingers each.
+
+| Corner | Sigma before | Sigma now |
+| --- | --- | --- |
+| tt | 0.84 mV | 0.76 mV |
+| ss_cold | 0.74 mV | 0.71 mV |
+| ff_hot | 0.99 mV | 0.90 mV |
