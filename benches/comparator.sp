@@ -22,7 +22,7 @@ xdly3 strobe_d2 0 0 vdd vdd strobe_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xdly4 strobe_d3 0 0 vdd vdd strobe_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xclkinv strobe_d4 0 0 vdd vdd strobe sky130_fd_sc_hd__clkinv_4
 
-* mixer output stand-in, 460 Ohm loads and 0.5 pF per side
+* mixer output stand-in, the 400 Ohm loads at res high (460 Ohm) and 0.5 pF per side
 * Each side carries half of the difference, in mV. The ramp finds the trip
 * points. Each 1 mV decision then follows a step of the input, which lies
 * t_code after the rising clock crossing: that is where the system bench's

@@ -35,7 +35,7 @@ rtrack track 0 1e12
 btrack 0 track i={c_track*move0/period} * (time > t_search ? exp(ln(shrink)*(time - t_search)/period) : 0)
 + * (-tanh((v(comp) - vdd/2)/0.05))
 
-* mixer output stand-in, 460 Ohm loads and 0.5 pF per side
+* mixer output stand-in, the 400 Ohm loads at res high (460 Ohm) and 0.5 pF per side
 bsidep inp 0 v={vcm} + 0.5*v(track)
 bsiden inn 0 v={vcm} - 0.5*v(track)
 rsp inp bbp 460

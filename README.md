@@ -153,7 +153,7 @@ Each bench is a plain ngspice deck under benches/ or a script under scripts/. Th
 | startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 144 s |
 | noise | an estimate from .noise: the RF-side terms with the quad held switched at the three band centres, and the output-side terms at the 132 MHz IF averaged over 16 static phases of the LO, each referred to the source (double sideband) | nf_dsb_db, nf_term_* (F - 1 of each group), conv_gain_*_db, poly_noise_*_nv | 9 s |
 | two_tone | mixer_top at LO 3.960 GHz with tones 132 and 165 MHz above at -25 dBm each, the clock held low, one 33 MHz period transformed | iip3_transistors_dbm, fundamentals, IM3 products, swing_per_side_mv | 18 s |
-| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, driven from 460 Ohm and 0.5 pF per side, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
+| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, driven from 460 Ohm (the loads at res high) and 0.5 pF per side, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
 | comparator_offset | the same chain in a tracking loop that walks its input to the trip point, for the 16-sample offset row | comparator_offset_mv | 13 s |
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
 | flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |

@@ -11,3 +11,5 @@ A replica at a tenth of the core was tried first. Its 6 um driver slice and 4 um
 The figures come from `signoff sim signoff/majorband.toml trim stability --corner tt,ss_cold,ff_hot --samples 0` and `signoff sim signoff/majorband.toml trim --corner tt --samples 16`.
 
 The first cascode-gate diode (0.5/4 at 10 uA) ran at 16 times the reference's current density and put the gate at 1.45 V, so the cascodes over the copies sat in triode (33 mV across the quad reference cascode at tt). The diode is now 1.2/4, which puts the gate at 1.09 to 1.12 V and leaves the reference device about 100 mV of saturation margin at ss_cold. The quad reference PMOS was widened from 20 um to 60 um at the same time, because at sf, -40 C and 1.7 V it left only 0.23 V at its drain.
+
+On the low-noise input the quad reference is 322 uA, and the replica's quad slice takes its gate from its own divider at 0.82 of vdd, near the core's tail with the LO running, rather than from vlo_cm (note on bleed 2 at the corner crossings).
