@@ -43,7 +43,6 @@ FIGURES = {
 }
 
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
-BENCH_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
 def write_config():
@@ -62,24 +61,53 @@ def command(corner, cores, benches=BENCHES):
             "--samples", "0", "-j", str(cores), "--out", str((WORK / corner).relative_to(ROOT))]
 
 
-def run(corner, cores, benches):
-    print(f"crossings: running {corner}", flush=True)
-    result = subprocess.run(command(corner, cores, benches), cwd=ROOT, capture_output=True, text=True)
-    (WORK / f"{corner}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        print(f"crossings: signoff sim at {corner} exited {result.returncode}, see {WORK / corner}.log")
-    rows, figures = {}, {}
-    for line in result.stdout.splitlines():
+def read_rows(text, corner):
+    rows = {}
+    for line in text.splitlines():
         match = ROW_LINE.match(line)
         if match:
             rows[match.group(1)] = (match.group(2), match.group(3).split(f" at {corner}")[0])
-            continue
-        match = BENCH_LINE.match(line)
-        if match and match.group(1) in FIGURES and match.group(2) == corner:
-            pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
-            for name in FIGURES[match.group(1)]:
-                figures[f"{match.group(1)}.{name}"] = pairs.get(name, "none")
-    return result.returncode, rows, figures
+    return rows
+
+
+def read_figures(folder, corner, benches):
+    """Printed figures of each bench's nominal run at a crossing, and the names that none printed."""
+    figures, missing = {}, []
+    for bench in [bench for bench in FIGURES if bench in benches]:
+        text = ""
+        for log in ("run.log", "post.log"):
+            path = folder / "spec" / bench / corner / log
+            if path.exists():
+                text += path.read_text()
+        for name in FIGURES[bench]:
+            match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+            if match:
+                figures[f"{bench}.{name}"] = f"{float(match.group(1)):.5g}"
+            else:
+                missing.append(f"{bench}.{name}")
+    return figures, missing
+
+
+def run(corner, cores, benches, collect_only=False):
+    log = WORK / f"{corner}.log"
+    if collect_only:
+        if not log.exists():
+            print(f"crossings: {log} is missing, run the crossing first")
+            return 1, {}, {}
+        code = 0
+    else:
+        print(f"crossings: running {corner}", flush=True)
+        result = subprocess.run(command(corner, cores, benches), cwd=ROOT, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        code = result.returncode
+        if code != 0:
+            print(f"crossings: signoff sim at {corner} exited {code}, see {log}")
+    rows = read_rows(log.read_text(), corner)
+    figures, missing = read_figures(WORK / corner, corner, benches)
+    if missing:
+        print(f"crossings: {corner}: no value printed for {', '.join(missing)}")
+        code = code or 1
+    return code, rows, figures
 
 
 def write_table(results, benches):
@@ -103,7 +131,7 @@ def write_table(results, benches):
         lines.append(f"| {row} | " + " | ".join(cells) + " |")
     lines += ["", "## Other figures", "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for figure in figure_names:
-        lines.append(f"| {figure} | " + " | ".join(results[corner][2].get(figure, "none") for corner in corners) + " |")
+        lines.append(f"| {figure} | " + " | ".join(results[corner][2].get(figure, "not run") for corner in corners) + " |")
     TABLE.write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {TABLE.relative_to(ROOT)}")
 
@@ -113,6 +141,7 @@ def main():
     parser.add_argument("-j", "--cores", type=int, default=4, help="cores for each signoff sim")
     parser.add_argument("--only", help="crossings to run, with commas between them")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas between them")
+    parser.add_argument("--collect", action="store_true", help="write the table from the logs of the last runs, running nothing")
     args = parser.parse_args()
 
     write_config()
@@ -129,7 +158,7 @@ def main():
     status = 0
     for corner in [name for name, *_ in CROSSINGS]:
         if corner in wanted:
-            code, rows, figures = run(corner, args.cores, benches)
+            code, rows, figures = run(corner, args.cores, benches, args.collect)
         else:
             code, rows, figures = 0, {}, {}
         status |= code != 0

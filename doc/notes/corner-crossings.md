@@ -13,14 +13,26 @@ Two results miss a project row or a block figure. Neither was mended here, and e
 
 ## Low-noise input
 
-The crossings were run again on the low-noise input with the core extracted, as `scripts/crossings.py -j 3 --benches s11,baseband,stability,trim,noise,comparator,startup,gain,two_tone`, which writes the note on the corner crossings table. The system bench was left out for lack of time. Every locked row is met at every crossing, including the noise stretch row (6.8 to 9.3 dB), and the gain is at least 11.7 dB at each. Four project figures miss:
+The crossings were run again on the final low-noise input with the core extracted and every bench in place, the system bench included (`make crossings`, as `scripts/crossings.py -j 6`), which writes the note on the corner crossings table. Every locked row is met at every crossing, and so is every project row but one.
 
-| Figure | Crossing | Value | Row |
+| Figure | Worst crossing | Value | Row |
 |---|---|---|---|
-| bleed-2 current | ss, -40 C, 1.7 V, low passives | 0.165 mA | 0.2 to 0.3 mA |
-| bleed-2 current | ff, 85 C, 1.9 V, high passives | 0.324 mA | 0.2 to 0.3 mA |
-| cm_loop DC gain | ss, -40 C, 1.7 V, low passives | 27.7 dB | at least 29 dB (margin row), 26 dB met |
-| gain spread | ff, 85 C, 1.9 V, high passives | 1.74 dB | at most 1.5 dB (margin row), 3 dB met |
-| comparator decisions resolved | ff, -40 C, 1.9 V and ff, 85 C, 1.9 V, high passives | 12 of 16 | 16 of 16 |
+| gain, each band | ss, 85 C, 1.7 V | 11.88 dB (4.488 GHz) | at least 8 dB |
+| gain spread | ff, 85 C, 1.9 V, high passives | 1.21 dB | at most 1.5 dB |
+| S11 | ss, 85 C, 1.7 V | -9.87 dB | at most -9 dB |
+| baseband pole | ff, 85 C, 1.9 V, high passives | 337 MHz | at least 330 MHz |
+| cm_loop DC gain | ss, -40 C, 1.7 V, low passives | 31.3 dB | at least 29 dB |
+| cm_loop phase margin | ff, -40 C, 1.9 V | 55.7 deg | at least 45 deg |
+| bleed-2 current | ss, -40 C, 1.7 V, low passives, and ff, 85 C, 1.9 V, high passives | 0.213 and 0.277 mA | 0.2 to 0.3 mA |
+| least saturation margin | ss, -40 C, 1.7 V, low passives | 82 mV | at least 50 mV |
+| output swing margin | ss, -40 C, 1.7 V, low passives | 155 mV | at least 150 mV |
+| transistor IIP3 | ss, -40 C, 1.7 V, low passives | -3.87 dBm | at least -5 dBm |
+| noise estimate | ss, 85 C, 1.7 V | 9.31 dB | at most 12 dB |
+| settle margin | ff, -40 C, 1.9 V | 4.44 ns | at least 4 ns |
+| comparator decisions | every crossing | 16 of 16 | 16 of 16 |
 
-The bleed-2 current moves with the passives against the transistors, because the load current is set by the load resistors and the quad current by the mirrors. The least saturation margin, 68 mV at the cm_loop tail, sits at the same slow crossing as the low loop gain. None of these was mended in this release, and each stands in signoff/pending.
+The bleed-2, cm_loop gain, spread and comparator misses of the first run on the low-noise input are mended (notes on bleed 2 at the corner crossings, on the tail coils' tilt and on the comparator at the fast crossings). The system bench calibrates to within 0.80 mV at every crossing, in 81.4 ns, in the nominal and the four directed cases.
+
+One directed case makes a decision against the settled output. At ff, -40 C and 1.9 V with an untrimmed offset of 14 codes, the bit-0 trial at code 23 leaves +0.02 mV at the output, and the comparator keeps the bit. That input is a tie, fifty times under the comparator's offset sigma, and the search still ends 0.80 mV from zero. The row search_directed counts it, so it stands in signoff/pending.
+
+The tail network's held-tail tilt (rf_tilt_db) reads 1.88 to 2.15 dB, under its 2 dB budget at four crossings, and the driver Gm at 4.488 GHz reads 13.6 mS at ss, 85 C and 1.7 V, under its 14 mS budget. Neither is a row, and the conversion gain and spread rows hold there.
