@@ -359,9 +359,9 @@ of the models configuration at tt, ss_cold and ff_hot.
      - Minor
      - No fix in the model, because the design keeps the driver saturated.
        On the low-noise input the model is fitted from the faulty runs and
-       follows them, so the driver's saturation row catches the case.
-     - fault ``vlo_cm_divider_half`` (``spec:saturation_margin``, -23 mV at
-       ss_cold)
+       follows them, and the bleed-2 row catches the case.
+     - fault ``vlo_cm_divider_half`` (``spec:bleed2_budget``, bleed 2 cut
+       off at every corner)
 
 Review of the drawn and extracted design
 ----------------------------------------

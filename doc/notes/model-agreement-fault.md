@@ -18,17 +18,17 @@ None in the model, because the design keeps the driver saturated at every corner
 
 With the low-noise input the quad gate divider fault is no longer caught. The driver keeps its headroom when vlo_cm falls, so the model follows the transistors at tt and ff_hot (gain_delta_db of -0.62 and -0.61 dB with the fault, -0.62 and -0.59 dB without), and at ss_cold the model bench stops on its IM3 slope check, which is a crash and not a catch. The run was `signoff run signoff/majorband.toml --only faults`, cut short by a time-out after the fault runs had finished. The fault then stood in the configuration as a listed miss in signoff/pending.
 
-The model cannot catch it on this circuit. With the fault at ss_cold the held-tail RF current falls from 22.9 to 8.3 mS at 3.960 GHz and the transistor gain from 14.1 to 7.7 dB, and the model is fitted from the same faulty runs, so its gain follows (a1 falls by the same 6.1 dB). The fit itself fails there, because the quad's conversion no longer falls with the LO and v_sw sits at its floor, which makes the model's IM3 slope 2.89 at 3.432 GHz. The trim bench on the same copy reads what the fault does to the circuit (`signoff sim signoff/majorband.toml trim --corner tt,ss_cold,ff_hot` on a patched copy):
+The model cannot catch it on this circuit. With the fault at ss_cold the held-tail RF current falls from 22.9 to 8.3 mS at 3.960 GHz and the transistor gain from 14.1 to 7.7 dB, and the model is fitted from the same faulty runs, so its gain follows (a1 falls by the same 6.1 dB). The fit itself fails there, because the quad's conversion no longer falls with the LO and v_sw sits at its floor, which makes the model's IM3 slope 2.89 at 3.432 GHz.
 
-| Corner | Tail (V) | Driver Vds less Vdsat (mV) | Bleed-2 current (mA) |
-|---|---|---|---|
-| tt | 0.332 | 114 | 0.361 |
-| ss_cold | 0.196 | -23 | 0.671 |
-| ff_hot | 0.456 | 157 | 0.304 |
+The bias of the crossings (note on bleed 2 at the corner crossings) then gave the replica's quad slice its own gate divider, so the fault no longer moves the replica with the core. The core's tails fall with vlo_cm, the driver and the quad lose current (quad_ma 0.87 mA at tt with the fault, about 1.1 mA without), and bleed 2 is cut off. On a patched copy of the final circuit (`signoff sim signoff/majorband.toml trim --corner C --samples 0` and the gain bench at tt):
 
-The fault now names saturation_margin, which it fails at ss_cold, because the driver leaving saturation is the harm that the patch describes. bleed2_budget also fails at every corner.
+| Corner | Tail (V) | Driver Vds less Vdsat (mV) | Bleed-2 current (mA) | Least saturation margin (mV) |
+|---|---|---|---|---|
+| tt | 0.358 | 161 | 0.000 | 111 |
+| ss_cold | 0.252 | 80 | 0.000 | -9 (cm_loop mirror output) |
+| ff_hot | 0.476 | 261 | 0.000 | 185 |
 
-A second model fault now moves the agreement: the drain MIM of the tail network drawn 13 um square instead of 6.5 um (tests/faults/tail_mim_size.patch). The tail coil then resonates inside the band, where the held tails of the model's RF deck see a different load from the running quad. With it, gain_delta_db reads 1.32 to 1.44 dB over the corners (`signoff sim signoff/majorband.toml model --corner tt,ss_cold,ff_hot` on a patched copy). The quad reference diode at five fingers instead of eleven was also tried and moved nothing past its row: gain_delta_db -0.68 to -0.86 dB and iip3_dbm -5.0 to -6.3 dBm.
+The fault therefore names bleed2_budget, which it fails at every corner. Before the bias change it named saturation_margin, when the driver itself left saturation at ss_cold (-23 mV).
 
 ## After the linear term moved to the tone
 
@@ -38,6 +38,6 @@ The model's own limiting switch is guarded by a fault in the Verilog-A source (t
 
 | Fault | Caught by, before the low-noise input | Caught by, now |
 |---|---|---|
-| vlo_cm_divider_half | model_agreement | saturation_margin (-23 mV at ss_cold) |
+| vlo_cm_divider_half | model_agreement | bleed2_budget (bleed 2 cut off at every corner) |
 | tail_mim_size | (new with the low-noise input) model_agreement | gain_spread (4.64 dB at tt) |
 | model_lo_linear | (new) | model_agreement_lo300 (-2.20 dB at tt) |
