@@ -486,7 +486,7 @@ once simulated, and their runs are given here.
      - Serious
      - The linear term is read at each band's first tone, and the cubic from
        the tail coils' current with the quad running. The agreement is now
-       -0.05 to -0.08 dB.
+       -0.06 to -0.11 dB in the sign-off run.
      - rows ``model_agreement``, ``model_agreement_lo300`` and ``iip3``,
        the note on the model IIP3 with the tails held
    * - R3

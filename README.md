@@ -13,71 +13,71 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 24, 2026). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF OPEN: every row is met, and the one open item is a planted fault that the new input no longer lets the model bench catch (see signoff/pending).
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit 9b2826f). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core gives SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.432 GHz | gain | at least 5 dB | 13.50 dB | 14.49 dB | 12.62 dB | met, extracted core |
-| Conversion gain, 3.960 GHz | gain | at least 5 dB | 13.35 dB | 14.11 dB | 12.72 dB | met, extracted core |
-| Conversion gain, 4.488 GHz | gain | at least 5 dB | 12.68 dB | 13.09 dB | 12.18 dB | met, extracted core |
-| Gain spread over the bands | gain | at most 3 dB | 0.83 dB | 1.39 dB | 0.54 dB | met, extracted core |
-| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -11.0 dB | -11.5 dB | -10.6 dB | met, extracted core |
-| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 377 MHz | 348 MHz | 432 MHz | met, extracted core |
-| Common-mode loop phase margin | stability | at least 45 deg | 60.8 deg | 53.8 deg | 67.0 deg | met, extracted core |
-| Output common mode after a supply ramp | startup | within 50 mV | 1.55 mV | 1.39 mV | 1.75 mV | met, extracted core |
-| Trim half-span | trim | at least 40 mV | 53.4 mV | 60.2 mV | 45.7 mV | met, extracted core |
-| Offset after calibration | system | within 8 mV | 0.66 mV | 0.82 mV | 0.54 mV | met, extracted core |
+| Conversion gain, 3.432 GHz | gain | at least 5 dB | 13.33 dB | 14.29 dB | 12.42 dB | met, extracted core |
+| Conversion gain, 3.960 GHz | gain | at least 5 dB | 13.27 dB | 14.10 dB | 12.55 dB | met, extracted core |
+| Conversion gain, 4.488 GHz | gain | at least 5 dB | 12.85 dB | 13.57 dB | 12.16 dB | met, extracted core |
+| Gain spread over the bands | gain | at most 3 dB | 0.49 dB | 0.73 dB | 0.39 dB | met, extracted core |
+| Worst S11, 3.168 to 4.752 GHz | s11 | at most -6 dB | -11.1 dB | -11.5 dB | -10.6 dB | met, extracted core |
+| Baseband pole, 0.5 pF per side | baseband | at least 300 MHz | 379 MHz | 350 MHz | 433 MHz | met, extracted core |
+| Common-mode loop phase margin | stability | at least 45 deg | 59.0 deg | 57.6 deg | 61.3 deg | met, extracted core |
+| Output common mode after a supply ramp | startup | within 50 mV | 0.52 mV | 0.31 mV | 0.68 mV | met, extracted core |
+| Trim half-span | trim | at least 40 mV | 54.1 mV | 61.0 mV | 46.4 mV | met, extracted core |
+| Offset after calibration | system | within 8 mV | 0.61 mV | 0.71 mV | 0.53 mV | met, extracted core |
 | Calibration time | system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, extracted core |
-| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 13.34 dB | 14.10 dB | 12.71 dB | met, extracted core |
-| Supply power (judged at tt only) | gain | at most 16 mW | 8.36 mW | | | met, extracted core |
-| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 62.6 dB | 62.6 dB | 62.8 dB | met, extracted core |
-| DSB noise figure estimate (stretch) | noise | at most 12 dB | 8.0 dB | 7.4 dB | 8.4 dB | met, extracted core |
-| IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | -2.54 dBm | -7.33 dBm | -0.88 dBm | met, model fitted on the extracted core |
-| Model gain less transistor gain, 3.960 GHz | model | within 1 dB | -0.62 dB | -0.74 dB | -0.59 dB | met, model and extracted core |
+| Whole circuit with its logic, gain at 4.092 GHz | system | at least 5 dB | 13.26 dB | 14.08 dB | 12.54 dB | met, extracted core |
+| Supply power (judged at tt only) | gain | at most 16 mW | 8.87 mW | | | met, extracted core |
+| LO-to-baseband isolation (stretch) | gain | at least 40 dB | 62.4 dB | 62.1 dB | 62.8 dB | met, extracted core |
+| DSB noise figure estimate (stretch) | noise | at most 12 dB | 8.0 dB | 7.3 dB | 8.5 dB | met, extracted core |
+| IIP3, tones 132 and 165 MHz above a 3.960 GHz LO | model | at least -8 dBm | -2.57 dBm | -3.86 dBm | -2.59 dBm | met, model fitted on the extracted core |
+| Model gain less transistor gain, 3.960 GHz | model | within 1 dB | -0.07 dB | -0.11 dB | -0.06 dB | met, model and extracted core |
 
 The mismatch rows run 16 fixed-seed samples each, and every row holds the draws of its own bench. The trim and system benches draw their mismatch in their own orders, so the calibration row and the trim coverage row cover different dies.
 
 | Row | Bench | Limit | Range | Status |
 |---|---|---|---|---|
-| Offset after calibration, every sample at tt | system | within 8 mV | -2.39 to 1.52 mV | met, extracted core |
-| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 39.2 to 54.0 mV | met, extracted core |
-| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -2.41 to 2.06 mV | met, extracted core |
-| Comparator input offset sigma at tt, ss_cold, ff_hot (project row) | comparator_offset | at most 1.0 mV | 0.84, 0.74, 0.99 mV | met, schematic blocks |
+| Offset after calibration, every sample at tt | system | within 8 mV | -1.95 to 2.41 mV | met, extracted core |
+| Trim reserve beyond the untrimmed offset, tt | trim | at least 0 mV | 39.6 to 54.4 mV | met, extracted core |
+| Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -1.83 to 2.39 mV | met, extracted core |
+| Comparator input offset sigma at tt, ss_cold, ff_hot (project row) | comparator_offset | at most 1.0 mV | 0.53, 0.55, 0.54 mV | met, schematic blocks |
 
 The project's own rows guard the bias, the loops, the search and the margins of the low-noise input. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | 0.60 mV worst | met, extracted core |
+| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | 0.48 mV worst | met, extracted core |
 | Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, extracted core |
 | Settling time from the last code change to the strobe | system | at least 4 ns | 4.75 ns | 5.21 ns | 4.54 ns | met, extracted core |
 | iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, extracted core |
-| Least saturation margin, LO running | trim | at least 50 mV | 186 mV | 120 mV | 160 mV | met, extracted core |
-| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.245 mA | 0.224 mA | 0.266 mA | met, extracted core |
-| Common-mode loop DC gain | stability | at least 26 dB | 32.4 dB | 32.9 dB | 31.0 dB | met, extracted core |
+| Least saturation margin, LO running | trim | at least 50 mV | 210 mV | 105 mV | 169 mV | met, extracted core |
+| Bleed-2 current per side, LO running | trim | 0.2 to 0.3 mA | 0.244 mA | 0.222 mA | 0.272 mA | met, extracted core |
+| Common-mode loop DC gain | stability | at least 26 dB | 37.7 dB | 37.8 dB | 36.8 dB | met, extracted core |
 | Replica bias overshoot after a 20 uA step | stability | at most 10% | 0% | 0% | 0% | met, extracted core |
 | Comparator decisions resolved, 1 mV after 30 mV steps | comparator | 16 of 16 | 16 | 16 | 16 | met, schematic |
-| IIP3 of the transistors, -25 dBm tones | two_tone | at least -5 dBm | -0.89 dBm | -2.02 dBm | -0.97 dBm | met, extracted core |
-| Model gain less transistor gain, 0.3 V of LO | model | within 1 dB | -0.54 dB | -0.57 dB | -0.54 dB | met, model and extracted core |
-| Conversion gain, each band | gain | at least 8 dB | 12.68 dB | 13.09 dB | 12.18 dB | met, extracted core |
-| Gain spread | gain | at most 1.5 dB | 0.83 dB | 1.39 dB | 0.54 dB | met, extracted core |
-| Worst S11 | s11 | at most -9 dB | -11.0 dB | -11.5 dB | -10.6 dB | met, extracted core |
-| Baseband pole | baseband | at least 330 MHz | 377 MHz | 348 MHz | 432 MHz | met, extracted core |
-| Common-mode loop DC gain | stability | at least 29 dB | 32.4 dB | 32.9 dB | 31.0 dB | met, extracted core |
-| Supply power (tt only) | gain | at most 14 mW | 8.36 mW | | | met, extracted core |
-| Saturation margin of bleed 2 and a DAC unit, for the upward swing | trim | at least 150 mV | 198 mV | 227 mV | 160 mV | met, extracted core |
-| RF current per side at -20 dBm over the quad current, 3.432 GHz | gain | at most 0.6 | 0.50 | 0.53 | 0.48 | met, extracted core |
+| IIP3 of the transistors, -25 dBm tones | two_tone | at least -5 dBm | -1.10 dBm | -2.65 dBm | -0.95 dBm | met, extracted core |
+| Model gain less transistor gain, 0.3 V of LO | model | within 1 dB | -0.01 dB | 0.00 dB | -0.02 dB | met, model and extracted core |
+| Conversion gain, each band | gain | at least 8 dB | 12.85 dB | 13.57 dB | 12.16 dB | met, extracted core |
+| Gain spread | gain | at most 1.5 dB | 0.49 dB | 0.73 dB | 0.39 dB | met, extracted core |
+| Worst S11 | s11 | at most -9 dB | -11.1 dB | -11.5 dB | -10.6 dB | met, extracted core |
+| Baseband pole | baseband | at least 330 MHz | 379 MHz | 350 MHz | 433 MHz | met, extracted core |
+| Common-mode loop DC gain | stability | at least 29 dB | 37.7 dB | 37.8 dB | 36.8 dB | met, extracted core |
+| Supply power (tt only) | gain | at most 14 mW | 8.87 mW | | | met, extracted core |
+| Saturation margin of bleed 2 and a DAC unit, for the upward swing | trim | at least 150 mV | 214 mV | 244 mV | 169 mV | met, extracted core |
+| RF current per side at -20 dBm over the quad current, 3.432 GHz | gain | at most 0.6 | 0.46 | 0.48 | 0.45 | met, extracted core |
 
 The input budgets of the same run, printed by the gain and noise benches and not judged as rows:
 
 | Figure | tt | ss_cold | ff_hot | Budget |
 |---|---|---|---|---|
-| Driver Gm from the available amplitude, 3.432 and 4.488 GHz (gm_drive_*_ms) | 18.3, 15.3 mS | 18.2, 14.6 mS | 19.4, 17.1 mS | at most 20 and at least 14 mS |
-| Up-tilt of the tail network, 3.432 to 4.488 GHz (rf_tilt_db) | 2.13 dB | 1.96 dB | 2.05 dB | at least 2 dB |
-| Noise terms F - 1: ladder, driver, bleed 1 | 0.90, 1.63, 0.44 | 0.84, 1.26, 0.35 | 1.59, 1.30, 0.45 | 1.4, 1.0, 0.5 |
-| Noise terms F - 1: output side (bleed 2, DAC, loads, quad, cm_loop) | 2.24 | 1.92 | 2.52 | 4 |
+| Driver Gm from the available amplitude, 3.432 and 4.488 GHz (gm_drive_*_ms) | 18.3, 15.5 mS | 18.2, 15.0 mS | 19.4, 17.2 mS | at most 20 and at least 14 mS |
+| Up-tilt of the tail network, 3.432 to 4.488 GHz (rf_tilt_db) | 2.12 dB | 2.11 dB | 1.92 dB | at least 2 dB |
+| Noise terms F - 1: ladder, driver, bleed 1 | 0.90, 1.62, 0.44 | 0.84, 1.25, 0.34 | 1.59, 1.30, 0.44 | 1.4, 1.0, 0.5 |
+| Noise terms F - 1: output side (bleed 2, DAC, loads, quad, cm_loop) | 2.33 | 1.90 | 2.75 | 4 |
 
-The tail network's tilt reads 1.96 dB at ss_cold, under its 2 dB budget, and the driver term reads over its budget at tt and ff_hot, while the total stays under 8.5 dB at every corner. The noise estimate's terms and method are in the note on the noise estimate terms.
+The tail network's tilt reads 1.92 dB at ff_hot, under its 2 dB budget, the driver term reads over its budget at every corner and the ladder term at ff_hot, while the total stays under 8.6 dB at every corner. These budget misses stand in signoff/pending. The noise estimate's terms and method are in the note on the noise estimate terms.
 
 The trim logic has its own rows, run once because no transistor corner applies to them. The figures come from `scripts/logic_bench.sh` and `scripts/flow.sh`, which the sign-off runs as the logic and flow benches.
 
@@ -89,7 +89,7 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.281 ns | met, routed trim_sar |
 | Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.155 ns | met, routed trim_sar |
 
-Every bench except the system bench was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 3 --benches s11,baseband,stability,trim,noise,comparator,startup,gain,two_tone`), with the core extracted. The system bench was not rerun there for lack of time. Every locked row is met at every crossing, and the gain is at least 11.7 dB at each. Four project figures miss at some crossings and are listed in signoff/pending: the bleed-2 current at ss, -40 C, 1.7 V with low passives (0.165 mA) and at ff, 85 C, 1.9 V with high passives (0.324 mA), the cm_loop gain margin at ss, -40 C, 1.7 V with low passives (27.7 dB against 29 dB), the gain spread margin at ff, 85 C, 1.9 V with high passives (1.74 dB against 1.5 dB), and the comparator bench, 12 of 16 at ff, -40 C, 1.9 V and at ff, 85 C, 1.9 V with high passives. The generated table is the note on the corner crossings table.
+Every bench, the system bench included, was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 6` on commit 6af43e6, whose circuits this release keeps), with the core extracted. Every locked row is met at every crossing, the gain is at least 11.9 dB and the gain spread at most 1.21 dB at each, and every project row is met but one. At ff, -40 C and 1.9 V one directed search keeps its bit-0 trial on a tie of +0.02 mV, which the search_directed row counts as a decision against the settled output, while the offset still ends 0.80 mV from zero. It stands in signoff/pending. The generated table is the note on the corner crossings table, and the note on the corner crossings gives the worst case of each figure.
 
 Every open item is listed with its reason in signoff/pending, which CI prints.
 
@@ -115,7 +115,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 20 minutes on eight cores (15 minutes of it the spec rows of the models configuration, 3 minutes its faults, and under a minute the analog configuration).  `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 21 minutes on eight cores (16 minutes of it the spec rows of the models configuration, 3 minutes its faults, and under a minute the analog configuration).  `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
@@ -135,7 +135,7 @@ trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through 
 
 ## Start-up and calibration
 
-After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 128 ns at every corner (startup bench) and within 114 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.1 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.5 ns to settle at the DAC before its decision at the sign-off corners. The system bench was not rerun at the crossings for this release.
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 177 ns at every corner (startup bench) and within 168 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.0 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.4 ns to settle at the DAC before its decision at every corner and crossing.
 
 ## Benches
 

@@ -13,7 +13,7 @@ The ladder is a third-order 0.1 dB Chebyshev bandpass per side in series, shunt,
 | Lg | 2.62 nH | prototype g3 less Ls |
 | Ls | 1.7 nH | a real part near 50 Ohm with the coil losses |
 | gate-source MIM | 13.2 um square, about 0.35 pF | C_T of the prototype with Cgs |
-| driver | 16 fingers of 2/0.15, 1.5 mA | gm near 10.5 mS, which sets the drive Gm |
+| driver | 16 fingers of 2/0.15, 1.6 mA | gm near 10.5 mS, which sets the drive Gm |
 
 On the schematic at tt the gate sees 1.78 times the available amplitude at 3.432 GHz and 1.49 times at 4.488 GHz, and the driver's Gm from the available amplitude is 18.3 and 15.3 mS (gain bench, gm_drive_*_ms). Every coil keeps Q = 10 at 3.96 GHz and stays outside the core.
 

@@ -101,4 +101,4 @@ You should compare a redesigned circuit with the table term by term, and read th
 - The RF-side terms are taken with the quad fully switched at the LO peak, not averaged over the cycle.
 - The LO source is noiseless.
 
-The estimate's conversion gain is 0.15 to 0.48 dB above the transient gain bench at tt (7.68, 8.07 and 7.77 dB), so the output-side terms may read slightly low.
+The estimate's conversion gain is 0.15 to 0.48 dB above the transient gain bench at tt (7.68, 8.07 and 7.77 dB), so the output-side terms may read slightly low. On the low-noise input the gap is larger, 0.35, 0.67 and 0.86 dB at tt (13.68, 13.94 and 13.71 dB against 13.33, 13.27 and 12.85 dB in the sign-off run of commit 9b2826f), so the output-side terms may read up to about 0.9 dB low, which would move the total at tt from 8.0 to about 8.4 dB.
