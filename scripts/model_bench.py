@@ -104,11 +104,9 @@ def amplitude(power_dbm):
 
 def code_sources(vdd):
     lines = []
-    for bit in range(5, -1, -1):
+    for name, bit in [*((str(bit), bit) for bit in range(5, -1, -1)), ("h", model_fit.HALF_BIT)]:
         points = " ".join(f"{t:.6g} {v:.6g}" for t, v in model_fit.code_pwl(bit, vdd))
-        lines.append(f"vc{bit} c{bit}_s 0 pwl({points})")
-    points = " ".join(f"{t:.6g} {v:.6g}" for t, v in model_fit.code_pwl(model_fit.HALF_BIT, vdd))
-    lines.append(f"vch ch_s 0 pwl({points})")
+        lines.append(f"vc{name} c{name}_s 0 pwl({points})")
     return "\n".join(lines)
 
 

@@ -72,7 +72,7 @@ def parse_params(text):
         raise RecordError(f"the parameter file holds {len(supplies)} .param vdd lines, not one")
     fields = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s()]+)", model_line(text).split("(", 1)[-1]))
     values = {}
-    for name in ("v_os0", "v_th", *(f"step{bit}" for bit in range(6))):
+    for name in ("v_os0", "v_th", *(f"step{bit}" for bit in range(6)), "step_h"):
         if name not in fields:
             raise RecordError(f"the majorband model card has no {name}")
         values[name] = parse_number(fields[name], name)
@@ -114,9 +114,9 @@ def base_offset(untrimmed, values, vdd):
     return total
 
 
-def offset_at(code, untrimmed, steps):
-    """Model offset at a code, for an offset of untrimmed at the mid code."""
-    return untrimmed + sum(steps[bit] * ((code >> bit & 1) - (MID_CODE >> bit & 1)) for bit in range(6))
+def offset_at(code, untrimmed, steps, half_step=0.0):
+    """Model offset at a code, with half_step added when half is high, for an offset of untrimmed at the mid code."""
+    return untrimmed + sum(steps[bit] * ((code >> bit & 1) - (MID_CODE >> bit & 1)) for bit in range(6)) + half_step
 
 
 def ideal_search(untrimmed, comparator, steps):
@@ -168,6 +168,9 @@ def read_draw(plot, vdd):
     final_code = code_at(plot, time, stop, half)
     if not math.isnan(done_ns) and code_at(plot, time, start, half) != final_code:
         raise measure.MeasureError("the code moves inside the offset window after done")
+    half_high = [np.interp(moment, time, plot["half"].real) > half for moment in (start, stop)]
+    if half_high != [not math.isnan(done_ns)] * 2:
+        raise measure.MeasureError("half does not follow done through the offset window")
     residual_mv = 1e3 * measure.mean(time, plot["vout"].real, start, stop)
     return first_trial, final_code, residual_mv, done_ns
 
@@ -341,7 +344,8 @@ def main():
             closest = 1e6 * min(abs(value) for value in inputs)
             print(f"trim record: draw {index} ends on code {final_code}, a settled search on {ideal_code}, "
                   f"with its closest decision {closest:.3g} uV from the trip point", flush=True)
-        settle_error = max(settle_error, abs(residual_mv - 1e3 * offset_at(final_code, untrimmed[index], steps)))
+        half_step = 0.0 if math.isnan(done_ns) else values["step_h"]
+        settle_error = max(settle_error, abs(residual_mv - 1e3 * offset_at(final_code, untrimmed[index], steps, half_step)))
         rows.append([index, 1e3 * untrimmed[index], 1e3 * comparator[index], final_code, residual_mv, done_ns])
     print(f"trim record: read {len(rows)} raw files", flush=True)
 
@@ -363,8 +367,8 @@ def main():
     lines = []
     print("trim record: the comparator offset is a budgeted sigma referred to the mixer output, not a simulated figure", flush=True)
     lines.append("* The comparator offset is a budgeted sigma referred to the mixer output, not a simulated figure.")
-    print("trim record: the half bit is left unconnected, so the residuals leave out its half step", flush=True)
-    lines.append("* The half bit is left unconnected, so the residuals leave out its half step.")
+    print("trim record: half rises with done and adds the model's fitted half step to every finished draw", flush=True)
+    lines.append("* half rises with done and adds the model's fitted half step to every finished draw.")
     say("draws", len(rows), lines)
     say("untrimmed_mean_mv", float(np.mean(1e3 * untrimmed)), lines)
     say("untrimmed_sigma_mv", float(np.std(1e3 * untrimmed, ddof=1)), lines)

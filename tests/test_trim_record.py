@@ -19,11 +19,11 @@ STEPS = [2e-3 * 2 ** bit for bit in range(6)]
 CARD = """* model parameters
 .param vdd=1.8
 .model majorband majorband_mixer (a1_mid=2.7 v_os0=-0.0677 v_th=0.9 step0=0.002 step1=0.004
-+ step2=0.008 step3=0.016 step4=0.032 step5=0.064 f_lo={flo_mhz*1e6})
++ step2=0.008 step3=0.016 step4=0.032 step5=0.064 step_h=0.001 f_lo={flo_mhz*1e6})
 """
 
 
-def search_plot(codes, vout_after, done=True, names=None):
+def search_plot(codes, vout_after, done=True, names=None, half=None):
     """Run of the trim bench with a code change every 10 ns from 52.4 ns and done at 102.4 ns."""
     time = np.linspace(0, 125e-9, 12501)
     vdd = 1.8
@@ -34,7 +34,8 @@ def search_plot(codes, vout_after, done=True, names=None):
         code[time >= moment] = value
     done_wave = np.where(time >= 102.4e-9, vdd, 0.0) if done else np.zeros_like(time)
     vout = np.where(time > 104.4e-9, vout_after, 0.02)
-    data = {"time": time, "vout": vout, "v(en)": en, "v(done)": done_wave}
+    half_wave = done_wave if half is None else half
+    data = {"time": time, "vout": vout, "v(en)": en, "v(done)": done_wave, "v(half)": half_wave}
     for rank, pin in enumerate(trim_record.CODE_PINS):
         data[f"v({pin})"] = vdd * ((code >> (5 - rank)) & 1)
     names = names or list(data)
@@ -73,6 +74,21 @@ def test_read_draw_known_run():
     # a negative residual keeps its sign
     _, _, residual_mv, _ = trim_record.read_draw(search_plot([32, 16, 24, 28], -0.7e-3), 1.8)
     assert residual_mv == pytest.approx(-0.7, abs=1e-6)
+
+
+def test_read_draw_checks_half_against_done():
+    print("read draw: half low after done, half high without done")
+    time = np.linspace(0, 125e-9, 12501)
+    with pytest.raises(measure.MeasureError):
+        trim_record.read_draw(search_plot([32, 48, 40], 1e-3, half=np.zeros_like(time)), 1.8)
+    with pytest.raises(measure.MeasureError):
+        trim_record.read_draw(search_plot([32, 48, 40], 1e-3, done=False, half=np.full_like(time, 1.8)), 1.8)
+
+
+def test_offset_at_adds_half_step():
+    print("offset at a code: the half step on top of the code's offset")
+    assert trim_record.offset_at(27, 0.009, STEPS, 0.001) == pytest.approx(0.0)
+    assert trim_record.offset_at(27, 0.009, STEPS) == pytest.approx(-0.001)
 
 
 def test_read_draw_keeps_unfinished_run():
@@ -122,8 +138,11 @@ def test_parameter_file_parsed_and_refused():
     shifted = trim_record.shifted_card(CARD)
     assert "v_os0={v_os0_draw}" in shifted and "-0.0677" not in shifted
     assert "f_lo={flo_mhz*1e6}" in shifted
+    assert values["step_h"] == 0.001
     with pytest.raises(trim_record.RecordError):
         trim_record.parse_params(CARD.replace("step3=0.016 ", ""))
+    with pytest.raises(trim_record.RecordError):
+        trim_record.parse_params(CARD.replace("step_h=0.001 ", ""))
     with pytest.raises(trim_record.RecordError):
         trim_record.parse_params(CARD.replace("step2=0.008", "step2=0.0o8"))
     with pytest.raises(trim_record.RecordError):

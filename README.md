@@ -139,26 +139,26 @@ After the supply reaches its level with the LO running, the bias and the output 
 
 ## Benches
 
-Each bench is a plain ngspice deck under benches/ or a script under scripts/. The times are for one run at tt on one thread with the core extracted (`signoff sim signoff/majorband.toml BENCH --corner tt --samples 0 -j 1`), post script included.
+Each bench is a plain ngspice deck under benches/ or a script under scripts/. The times are the CPU time of one run at tt on one thread with the core extracted (`signoff sim signoff/majorband.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on commit 3e0f957's circuits), post script included.
 
 | Bench | What it runs | Figures | Time at tt |
 |---|---|---|---|
-| gain | mixer_top at a fixed mid code, the LO (lo_amp peak per side, 0.4 V by default) alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms (RF current into the quad tail), gm_drive_*_ms (the driver's), rf_tilt_db (the tail network's own up-tilt), rf_quad_ratio_3432 | 46 s |
-| s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 4 s |
-| baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 4 s |
-| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 34 s |
-| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, sat_output_mv, bleed2_ma | 31 s |
-| core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 40 s, the core extracted finger by finger |
-| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit*, final_code, final_half | 6 min |
-| startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 144 s |
-| noise | an estimate from .noise: the RF-side terms with the quad held switched at the three band centres, and the output-side terms at the 132 MHz IF averaged over 16 static phases of the LO, each referred to the source (double sideband) | nf_dsb_db, nf_term_* (F - 1 of each group), conv_gain_*_db, poly_noise_*_nv | 9 s |
-| two_tone | mixer_top at LO 3.960 GHz with tones 132 and 165 MHz above at -25 dBm each, the clock held low, one 33 MHz period transformed | iip3_transistors_dbm, fundamentals, IM3 products, swing_per_side_mv | 18 s |
-| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, driven from 460 Ohm (the loads at res high) and 0.5 pF per side, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 91 s |
-| comparator_offset | the same chain in a tracking loop that walks its input to the trip point, for the 16-sample offset row | comparator_offset_mv | 13 s |
+| gain | mixer_top at a fixed mid code, the LO (lo_amp peak per side, 0.4 V by default) alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO for 30.3 ns a band, and an .ac of the RF path at the band centres | gain_3432_db, gain_3960_db, gain_4488_db, gain_spread_db, power_mw, lo_isolation_db, gm_avail_*_ms (RF current into the quad tail), gm_drive_*_ms (the driver's), rf_tilt_db (the tail network's own up-tilt), rf_quad_ratio_3432 | 48 s |
+| s11 | .ac of the RF port from 3.0 to 5.0 GHz | s11_max_db | 3 s |
+| baseband | .ac of the output node in both quad states, with every load on it | pole_mhz | 3 s |
+| stability | cm_loop loop gain, broken with Tian's probes at the LO-equivalent operating point, a common-mode step with the LO running, saturation margins, and a current step into the replica bias | phase_margin_deg, loop_dc_lo_db, cm_overshoot_pct, sat_*_mv, replica_overshoot_pct | 32 s |
+| trim | codes 0 and 63 with the LO running, saturation margins and bleed-2 current | span_mv, reserve_mv, sat_*_mv, sat_output_mv, bleed2_ma | 29 s |
+| core_trim | mixer_core with its analog neighbours and no code buffers, codes 0 and 63 with the LO running, for the analog configuration | span_mv, diff_code0_mv, diff_code63_mv | 33 s, the core extracted finger by finger |
+| system | mixer_top with trim_sar in d_cosim, en placed 0.1 ns after a clock edge, an optional untrimmed offset in trim codes (offset_codes), offset with the RF port terminated, then an RF tone | cal_time_ns, offset_mv, gain_db, settle_margin_ns, done_after_code_ns, wrong_decisions, trial_code_bit*, final_code, final_half | 5.6 min |
+| startup | mixer_top from every node at 0 V, supply ramped in 20 ns, LO running, 500 ns | vcm_error_mv, startup_settle_ns | 120 s |
+| noise | an estimate from .noise: the RF-side terms with the quad held switched at the three band centres, and the output-side terms at the 132 MHz IF averaged over 16 static phases of the LO, each referred to the source (double sideband) | nf_dsb_db, nf_term_* (F - 1 of each group), conv_gain_*_db, poly_noise_*_nv | 13 s |
+| two_tone | mixer_top at LO 3.960 GHz with tones 132 and 165 MHz above at -25 dBm each, the clock held low, one 33 MHz period transformed | iip3_transistors_dbm, fundamentals, IM3 products, swing_per_side_mv | 19 s |
+| comparator | offset_lowpass, preamp and strongarm_latch with the strobe chain of mixer_top, driven from 460 Ohm (the loads at res high) and 0.5 pF per side, a slow differential ramp and 1 mV decisions after 30 mV steps | comparator_offset_mv, hysteresis_mv, resolved_1mv, comp_after_clk_ns | 77 s |
+| comparator_offset | the same chain in a tracking loop that walks its input to the trip point, for the 16-sample offset row | comparator_offset_mv | 12 s |
 | logic | self-checking bench and reset test of trim_sar in Icarus, co-simulation library rebuilt | failures, unknown_outputs | under 1 s |
 | flow | stock OpenROAD flow of trim_sar on sky130hd, timed at the slow and fast Liberty corners with a 5% derate against the clk port | route_violations, slack_slow_ns, slack_fast_ns, clk_to_code_slow_ns | 4 min on two cores |
 
-The mismatch rows add 16 samples of the trim bench at tt, of the system bench at tt, ss_cold and ff_hot, and of the comparator_offset bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. Each bench draws its own samples: sample 5 of the trim bench is not the same die as sample 5 of the system bench, because each netlist draws its mismatch in its own order. `make crossings` runs every bench once at the seven corner crossings, outside CI. The model bench runs its own block decks, three at a time, and takes about a minute of wall time a corner.
+The mismatch rows add 16 samples of the trim bench at tt, of the system bench at tt, ss_cold and ff_hot, and of the comparator_offset bench at tt, ss_cold and ff_hot, and the directed rows run the system bench at four untrimmed offsets at every corner. Each bench draws its own samples: sample 5 of the trim bench is not the same die as sample 5 of the system bench, because each netlist draws its mismatch in its own order. `make crossings` runs every bench once at the seven corner crossings, outside CI. The model bench runs its own block decks, three at a time, and took 73 s of wall time and 186 s of CPU time at tt.
 
 ## Layout
 
