@@ -41,3 +41,6 @@ The model's own limiting switch is guarded by a fault in the Verilog-A source (t
 | vlo_cm_divider_half | model_agreement | bleed2_budget (bleed 2 cut off at every corner) |
 | tail_mim_size | (new with the low-noise input) model_agreement | gain_spread (4.64 dB at tt) |
 | model_lo_linear | (new) | model_agreement_lo300 (-2.20 dB at tt) |
+| quad_reference_count | (new) | iip3 of the model (-8.94, -9.42 and -8.71 dBm at tt, ss_cold and ff_hot) |
+
+With the two circuit faults of the model bench re-pointed, no circuit fault moved a figure of the model any more, which the specification asks of one of them. The quad current reference drawn with 4 fingers instead of 11 (tests/faults/quad_reference_count.patch) does: the quad carries 0.44 mA a side at tt instead of 1.14 mA, two -25 dBm tones drive it into compression, and the model fitted from those runs reads an IIP3 of -8.94, -9.42 and -8.71 dBm at tt, ss_cold and ff_hot, under the -8 dBm row, while its gain still agrees with the transistors within 0.25 dB (`signoff sim signoff/majorband.toml model --corner C --samples 0` on a patched copy). With 6 fingers it read -7.16 dBm at tt and was not kept.
