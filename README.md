@@ -220,7 +220,7 @@ The model bench (scripts/model_bench.py) fits the model at each corner from bloc
 | baseband | output pole and load resistance with the quad switched |
 | gain | the whole circuit at 3.960 GHz, RF at -30 dBm, with 0.4 and 0.3 V of LO, for the comparison only |
 
-The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), the lower resistor of the quad gate common-mode divider at half its length (caught by bleed2_budget), the tail MIM at twice its side (caught by gain_spread), the quad current reference drawn with 4 fingers instead of 11 (caught by the model's iip3, which the model fitted from the faulty runs reads at -8.9, -9.4 and -8.7 dBm at tt, ss_cold and ff_hot), and a model that multiplies by the LO linearly (caught by model_agreement_lo300). The design note on the model agreement fault says why the first two no longer reach the model's rows. The model is then run with two tones at -40, -35 and -30 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm at both LO drives. The bench prints the fitted card, iip3_dbm, gain_delta_db and gain_delta_lo300_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
+The planted faults of the models configuration are a late done in trim_sar (caught by the logic bench), a DAC reference diode with 64 fingers in bias_mirror (caught by trim_span), the lower resistor of the quad gate common-mode divider at half its length (caught by bleed2_budget), the tail MIM at twice its side (caught by gain_spread), the quad current reference drawn with 4 fingers instead of 11 (caught by the model's iip3, which the model fitted from the faulty runs reads at -8.9, -9.4 and -8.7 dBm at tt, ss_cold and ff_hot), and a model that multiplies by the LO linearly (caught by model_agreement_lo300). The design note on the model agreement fault says why the quad gate divider and tail MIM faults no longer reach the model's rows. The model is then run with two tones at -40, -35 and -30 dBm, whose IM3 must follow a 3:1 slope, and with one tone at -30 dBm at both LO drives. The bench prints the fitted card, iip3_dbm, gain_delta_db and gain_delta_lo300_db, and says which netlist of the core it used. The two third-order terms are added in magnitude, so the model's IIP3 is a lower bound of the cascade.
 
 ## Records
 
