@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit 9b2826f). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core gives SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit e682198; the earlier run on 9b2826f gave the same values line for line). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core gives SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 21 minutes on eight cores (16 minutes of it the spec rows of the models configuration, 3 minutes its faults, and under a minute the analog configuration).  `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 22 minutes on eight cores (17 minutes of it the spec rows of the models configuration, 4.5 minutes its six faults, and under a minute the analog configuration).  `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
