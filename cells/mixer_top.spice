@@ -1,5 +1,8 @@
 * majorband-mixer top level
 
+.include code_drivers.spice
+.include strobe_chain.spice
+
 .subckt mixer_top rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half vdd vss
 xpath rfp rfn lop lon bbp bbn iref clk comp code5 code4 code3 code2 code1 code0 half
 + vb_p2 vcm_ref vdd vss mixer_path
@@ -30,32 +33,11 @@ xpre fp fn pp pn iref vdd vss preamp
 xlatch pp pn strobe comp_q vdd vss strongarm_latch
 
 * code buffers, true and complement
-xbuf5 code5 vss vss vdd vdd c5 sky130_fd_sc_hd__buf_1
-xbuf4 code4 vss vss vdd vdd c4 sky130_fd_sc_hd__buf_1
-xbuf3 code3 vss vss vdd vdd c3 sky130_fd_sc_hd__buf_1
-xbuf2 code2 vss vss vdd vdd c2 sky130_fd_sc_hd__buf_1
-xbuf1 code1 vss vss vdd vdd c1 sky130_fd_sc_hd__buf_1
-xbuf0 code0 vss vss vdd vdd c0 sky130_fd_sc_hd__buf_1
-xbufh half vss vss vdd vdd ch sky130_fd_sc_hd__buf_1
-xinv5 code5 vss vss vdd vdd cb5 sky130_fd_sc_hd__inv_1
-xinv4 code4 vss vss vdd vdd cb4 sky130_fd_sc_hd__inv_1
-xinv3 code3 vss vss vdd vdd cb3 sky130_fd_sc_hd__inv_1
-xinv2 code2 vss vss vdd vdd cb2 sky130_fd_sc_hd__inv_1
-xinv1 code1 vss vss vdd vdd cb1 sky130_fd_sc_hd__inv_1
-xinv0 code0 vss vss vdd vdd cb0 sky130_fd_sc_hd__inv_1
-xinvh half vss vss vdd vdd cbh sky130_fd_sc_hd__inv_1
+xcodes code5 code4 code3 code2 code1 code0 half c5 c4 c3 c2 c1 c0 ch
++ cb5 cb4 cb3 cb2 cb1 cb0 cbh vdd vss code_drivers
 
 * strobe after the falling clock edge
-* Four kit delay buffers give the trim DAC at least 4 ns from the last code
-* change at c5..c0 to the strobe at every corner. comp reaches the trim logic
-* at least 2.7 ns before the next rising edge, but a decision on an input at
-* the trip point can take much longer. The strobe is made from the clk pin,
-* not from the trim logic's clock tree.
-xdly1 clk vss vss vdd vdd strobe_d1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly2 strobe_d1 vss vss vdd vdd strobe_d2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly3 strobe_d2 vss vss vdd vdd strobe_d3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xdly4 strobe_d3 vss vss vdd vdd strobe_d4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xclkinv strobe_d4 vss vss vdd vdd strobe sky130_fd_sc_hd__clkinv_4
+xstrobe clk strobe vdd vss strobe_chain
 
 * comparator output driver
 xcompbuf comp_q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
