@@ -1,0 +1,74 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from majorband import iq_model
+
+
+def quadrature(error_deg=0.0, imbalance_db=0.0):
+    phasor_i = 0.02 * cmath.exp(0.3j)
+    phasor_q = phasor_i * 10 ** (imbalance_db / 20) * cmath.exp(1j * math.radians(90 + error_deg))
+    return phasor_i, phasor_q
+
+
+def textbook_irr_db(error_deg, imbalance_db):
+    gain = 10 ** (imbalance_db / 20)
+    angle = math.radians(error_deg)
+    return 10 * math.log10((1 + 2 * gain * math.cos(angle) + gain ** 2) / (1 - 2 * gain * math.cos(angle) + gain ** 2))
+
+
+def test_known_error_and_imbalance():
+    phasor_i, phasor_q = quadrature(1.5, 0.15)
+    assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(1.5, abs=1e-9)
+    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(0.15, abs=1e-9)
+    assert iq_model.image_rejection_db(phasor_i, phasor_q) == pytest.approx(textbook_irr_db(1.5, 0.15), abs=1e-6)
+    assert 35 < iq_model.image_rejection_db(phasor_i, phasor_q) < 40
+
+
+def test_swapped_paths_flip_the_error_and_the_image():
+    phasor_i, phasor_q = quadrature(1.5, 0.15)
+    assert iq_model.phase_error_deg(phasor_q, phasor_i) == pytest.approx(178.5, abs=1e-9)
+    assert iq_model.image_rejection_db(phasor_q, phasor_i) == pytest.approx(-textbook_irr_db(1.5, 0.15), abs=1e-6)
+
+
+def test_lagging_q_gives_the_image():
+    phasor_i, phasor_q = quadrature(-180.0)
+    assert iq_model.image_rejection_db(phasor_i, phasor_q) < -100
+
+
+def test_path_phasor_takes_the_lo_phase_off():
+    lo_i = 0.74 * cmath.exp(0.0j)
+    lo_q = 0.70 * cmath.exp(-1j * math.pi / 2)
+    phasor_i = iq_model.path_phasor(0.01, 300, lo_i)
+    phasor_q = iq_model.path_phasor(0.01, 300, lo_q)
+    assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
+    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        iq_model.path_phasor(0.01, 300, 0)
+
+
+def test_fundamental_amplitude_and_phase():
+    time = np.linspace(0, 4e-9, 4001)
+    values = 0.37 * np.cos(2 * np.pi * 3.96e9 * time - 0.5) + 0.2
+    value = iq_model.fundamental(time, values, 3.96e9, 1e-9, 1e-9 + 8 / 3.96e9)
+    assert abs(value) == pytest.approx(0.37, rel=1e-3)
+    assert cmath.phase(value) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_fundamental_refuses_short_or_partial_windows():
+    time = np.linspace(0, 2e-9, 2001)
+    values = np.cos(2 * np.pi * 3.96e9 * time)
+    with pytest.raises(ValueError):
+        iq_model.fundamental(time, values, 3.96e9, 1e-9, 1e-9 + 8 / 3.96e9)
+    with pytest.raises(ValueError):
+        iq_model.fundamental(time, values, 3.96e9, 0.5e-9, 1.0e-9)
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert iq_model.worst([0.5, -1.2]) == -1.2
+    assert iq_model.worst([-1.2, 0.5]) == -1.2
+    assert iq_model.worst([1.3, -1.2]) == 1.3
+    with pytest.raises(ValueError):
+        iq_model.worst([])
