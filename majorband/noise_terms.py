@@ -21,9 +21,9 @@ RF_GROUPS = ("ladder", "termination", "driver", "bleed1", "tail_coils")
 IF_GROUPS = ("bleed2", "dac", "loads", "quad", "cm_loop", "lo_coupling", "other")
 GROUPS = RF_GROUPS + IF_GROUPS
 
-CONTAINERS = ("mixer_top", "mixer_path")
+CONTAINERS = ("mixer_top", "mixer_path", "mixer_iq_top", "mixer_iq_pair", "lo_buffer", "code_drivers", "strobe_chain")
 CODE_NETS = {f"{prefix}{bit}" for prefix in ("c", "cb") for bit in [*range(6), "h"]}
-OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch")
+OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch", "lo_polyphase", "lo_limiter")
 
 
 @dataclass
@@ -197,7 +197,7 @@ def group_of(device):
     kind = _kind(device.model)
     if block == "mixer_core":
         return _core_group(kind, device.block_nets)
-    if block == "rf_match":
+    if block in ("rf_match", "rf_match_iq"):
         ends = set(device.block_nets[:2])
         if kind == "resistor" and device.model != "resistor" and "vg_rf" in ends and ends & {"gp", "gn"}:
             return "termination"

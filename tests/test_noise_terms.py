@@ -51,6 +51,8 @@ def test_groups_by_terminal_nets(devices):
     assert groups["xdut.xpath.xmatch.xr4p"] == "termination"
     assert groups["xdut.xcm.xrs1"] == "cm_loop"
     assert groups["xdut.xpath.xbuf5.x0"] == "other"
+    assert groups["xdut.xpath.xcodes.xbuf4.x0"] == "other"
+    assert groups["xdut.xpath.xmatch2.r1p"] == "ladder"
     assert groups["rsrc"] is None
 
 
