@@ -21,9 +21,9 @@ RF_GROUPS = ("ladder", "termination", "driver", "bleed1", "tail_coils")
 IF_GROUPS = ("bleed2", "dac", "loads", "quad", "cm_loop", "lo_coupling", "other")
 GROUPS = RF_GROUPS + IF_GROUPS
 
-CONTAINERS = ("mixer_top", "mixer_path", "mixer_iq_top", "mixer_iq_pair", "lo_buffer", "code_drivers", "strobe_chain")
+CONTAINERS = ("mixer_top", "mixer_path", "mixer_iq_top", "mixer_iq_pair", "code_drivers", "strobe_chain")
 CODE_NETS = {f"{prefix}{bit}" for prefix in ("c", "cb") for bit in [*range(6), "h"]}
-OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch", "lo_polyphase", "lo_limiter")
+OTHER_BLOCKS = ("bias_mirror", "bench_iref", "offset_lowpass", "preamp", "strongarm_latch", "lo_buffer")
 
 
 @dataclass

@@ -53,6 +53,7 @@ def test_groups_by_terminal_nets(devices):
     assert groups["xdut.xpath.xbuf5.x0"] == "other"
     assert groups["xdut.xpath.xcodes.xbuf4.x0"] == "other"
     assert groups["xdut.xpath.xmatch2.r1p"] == "ladder"
+    assert groups["xdut.xpath.xlobuf.r1"] == "other"
     assert groups["rsrc"] is None
 
 

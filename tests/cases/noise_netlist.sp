@@ -11,6 +11,10 @@ xcore gp gn bbp bbn lop_g lon_g vb_p1 vb_p2 vb_dac c5 cb5 vdd vss mixer_core
 xbuf5 code5 vss vss vdd vdd c5 sky130_fd_sc_hd__buf_1
 xcodes code4 c4 vdd vss code_drivers
 xmatch2 rfp rfn gp gn vg_rf vss rf_match_iq
+xlobuf lop_g lon_g vdd vss lo_buffer
+.ends
+.subckt lo_buffer lop lon vdd vss
+r1 lop lon 1k
 .ends
 .subckt code_drivers code4 c4 vdd vss
 xbuf4 code4 vss vss vdd vdd c4 sky130_fd_sc_hd__buf_1
