@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic model records records-isolation layout extracted layout-caps layout-png system check test plots crossings clean
+.PHONY: all deps logic model records records-isolation records-iq layout extracted layout-caps layout-png system check test plots crossings clean
 
 all: logic model extracted
 
@@ -87,6 +87,13 @@ records-isolation: deps logic model extracted
 	  signoff sim $(SIGNOFF_CONFIG) gain --corner $$corner --samples 16 -j 8 --out build/records/lo_isolation_$$corner || exit 1; \
 	done
 	$(PYTHON) scripts/records.py collect-isolation
+
+# the I/Q pair's mismatch samples on transistors and through its model, outside CI
+IQ_CONFIG := signoff/majorband_iq.toml
+records-iq: deps logic model extracted
+	signoff sim $(IQ_CONFIG) iq_gain --corner tt --samples 16 -j 8 --out build/records/iq_samples
+	signoff sim $(IQ_CONFIG) iq_model --corner tt --samples 16 -j 8 --out build/records/iq_model_samples
+	$(PYTHON) scripts/records.py collect-iq
 
 clean:
 	rm -rf build

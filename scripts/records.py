@@ -211,6 +211,29 @@ def collect_isolation():
     write_csv(os.path.join(out, "lo_isolation.csv"), ["corner", "sample", "lo_isolation_db"], rows)
 
 
+def collect_iq():
+    """Gather the I/Q pair's transistor and model samples at tt into records/."""
+    out = os.path.join(ROOT, "records")
+    runs = os.path.join(ROOT, "build", "records")
+    names = ["iq_phase_error_deg", "iq_gain_imbalance_db", "image_rejection_db", "iq_gain_min_db", "lo_peak_min_v", "lo_peak_max_v"]
+    transistors = sample_figures(os.path.join(runs, "iq_samples"), "iq_gain", names)
+    model_names = ["phase_error_deg", "gain_imbalance_db", "image_rejection_db"]
+    model = sample_figures(os.path.join(runs, "iq_model_samples"), "iq_model", model_names)
+    rows = [["transistors", number] + [values[name] for name in names] for number, values in transistors.items()]
+    rows += [["model", number] + [values[name] for name in model_names] + [""] * 3 for number, values in model.items()]
+    write_csv(os.path.join(out, "iq_samples.csv"), ["source", "sample", "phase_error_deg", "gain_imbalance_db", "image_rejection_db",
+                                                    "gain_min_db", "lo_peak_min_v", "lo_peak_max_v"], rows)
+
+    # Sample numbers name different dies in the two benches, so only the spreads compare.
+    for source, samples, keys in (("transistors", transistors, names[:3]), ("model", model, model_names)):
+        for label, key in zip(("phase_error_deg", "gain_imbalance_db", "image_rejection_db"), keys):
+            values = [sample[key] for sample in samples.values()]
+            model_bench.say(f"iq_{source}_{label}_mean", float(np.mean(values)))
+            model_bench.say(f"iq_{source}_{label}_sigma", float(np.std(values, ddof=1)))
+            worst = min(values) if label == "image_rejection_db" else max(values, key=abs)
+            model_bench.say(f"iq_{source}_{label}_worst", worst)
+
+
 def collect(trim_only=False):
     """Gather the record runs under build/records into records/."""
     out = os.path.join(ROOT, "records")
@@ -255,8 +278,12 @@ def collect(trim_only=False):
 
 def main():
     parser = argparse.ArgumentParser(description="records too long for CI, run as a command bench")
-    parser.add_argument("record", choices=["linearity", "transistor-linearity", "collect", "collect-trim", "collect-isolation"])
+    parser.add_argument("record", choices=["linearity", "transistor-linearity", "collect", "collect-trim", "collect-isolation",
+                                           "collect-iq"])
     args = parser.parse_args()
+    if args.record == "collect-iq":
+        collect_iq()
+        return
     if args.record == "collect-isolation":
         collect_isolation()
         return
