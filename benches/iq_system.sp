@@ -37,12 +37,11 @@ ren en_s en 50
 .model trim_dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model trim_logic_i d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim.so" delay=1.4590n)
 
-* The Q search loads a private copy of the library, which .control makes in the
-* run folder before the transient. The vlnggen shim keeps its last outputs in
-* one static table per loaded library, so two instances of one file drop each
-* other's output events. A second instance with the default irreversible=1
-* crashes ngspice 45, so it is given 2.
-.model trim_logic_q d_cosim(simulation="./trim_sar_cosim_q.so" delay=1.4590n irreversible=2)
+* The Q search loads its own copy of the library (make logic), because the
+* vlnggen shim keeps its last outputs in one static table per loaded file.
+* Each instance passes its own value to cm_irreversible(), and a second 1
+* crashes ngspice 45.
+.model trim_logic_q d_cosim(simulation="$ROOT/build/logic/trim_sar_cosim_q.so" delay=1.4590n irreversible=2)
 
 atrim_in [clk rst_n en comp_i comp_q] [clk_d rst_n_d en_d comp_i_d comp_q_d] trim_adc
 
@@ -57,7 +56,7 @@ atrim_q_out [codeq5_d codeq4_d codeq3_d codeq2_d codeq1_d codeq0_d done_q_d half
 * untrimmed I offset of offset_codes_i trim steps, positive raises bbip
 * The copies are wired as in the system bench, 2 |offset_codes| LSB fingers
 * from vb_dac into one output, and cut off through 1 TOhm at 0.
-xoffset_i offset_i_d offset_i_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffset_i offset_i_d offset_i_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 + m={max(2*abs(offset_codes_i), 1)}
 roffset_i_p offset_i_d bbip {offset_codes_i > 0 ? 1m : 1e12}
 roffset_i_n offset_i_d bbin {offset_codes_i < 0 ? 1m : 1e12}
@@ -65,7 +64,7 @@ roffset_i_g offset_i_g xdut.xpair.vb_dac {offset_codes_i != 0 ? 1m : 1e12}
 roffset_i_off offset_i_g vdd {offset_codes_i != 0 ? 1e12 : 1m}
 
 * untrimmed Q offset of offset_codes_q trim steps, positive raises bbqp
-xoffset_q offset_q_d offset_q_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffset_q offset_q_d offset_q_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 + m={max(2*abs(offset_codes_q), 1)}
 roffset_q_p offset_q_d bbqp {offset_codes_q > 0 ? 1m : 1e12}
 roffset_q_n offset_q_d bbqn {offset_codes_q < 0 ? 1m : 1e12}
@@ -83,9 +82,6 @@ xdut rfp rfn lop lon bbip bbin bbqp bbqn iref clk comp_i comp_q
 + codeq5 codeq4 codeq3 codeq2 codeq1 codeq0 halfq vdd 0 mixer_iq_top
 
 .control
-echo "iq_system: copying the trim library for the Q search"
-shell cp $ROOT/build/logic/trim_sar_cosim.so trim_sar_cosim_q.so
-
 save v(vdd) v(bbip) v(bbin) v(bbqp) v(bbqn) v(en) v(done_i) v(done_q) v(clk) v(comp_i) v(comp_q) i(vvdd)
 save v(xdut.xpair.ci5) v(xdut.xpair.ci4) v(xdut.xpair.ci3) v(xdut.xpair.ci2) v(xdut.xpair.ci1) v(xdut.xpair.ci0) v(xdut.xpair.chi)
 save v(xdut.xpair.cq5) v(xdut.xpair.cq4) v(xdut.xpair.cq3) v(xdut.xpair.cq2) v(xdut.xpair.cq1) v(xdut.xpair.cq0) v(xdut.xpair.chq)

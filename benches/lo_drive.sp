@@ -6,7 +6,6 @@ majorband-mixer LO drive bench for the I/Q pair
 .param flo_mhz=3432
 
 .include cells/mixer_iq_top.spice
-.include cells/lo_buffer.spice
 .include benches/bench_iref.spice
 
 * supply and bias

@@ -2,6 +2,7 @@
 
 .include code_drivers.spice
 .include strobe_chain.spice
+.include lo_buffer.spice
 
 .subckt mixer_iq_top rfp rfn lop lon bbip bbin bbqp bbqn iref clk comp_i comp_q
 + codei5 codei4 codei3 codei2 codei1 codei0 halfi
