@@ -59,7 +59,7 @@ atrim_out [code5_d code4_d code3_d code2_d code1_d code0_d done_d half_d] [code5
 * makes ngspice evaluate parameters in file order, which the kit's resistor
 * models fail, so the copy is wired through 1 mOhm or 1 TOhm instead. At 0 it
 * is cut off from both outputs and from vb_dac.
-xoffset offset_d offset_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoffset offset_d offset_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=6.58 ps=6.58
 + m={max(2*abs(offset_codes), 1)}
 roffset_p offset_d bbp {offset_codes > 0 ? 1m : 1e12}
 roffset_n offset_d bbn {offset_codes < 0 ? 1m : 1e12}
