@@ -33,6 +33,6 @@ The crossings were run again on the final low-noise input with the core extracte
 
 The bleed-2, cm_loop gain, spread and comparator misses of the first run on the low-noise input are mended (notes on bleed 2 at the corner crossings, on the tail coils' tilt and on the comparator at the fast crossings). The system bench calibrates to within 0.80 mV at every crossing, in 81.4 ns, in the nominal and the four directed cases.
 
-One directed case makes a decision against the settled output. At ff, -40 C and 1.9 V with an untrimmed offset of 14 codes, the bit-0 trial at code 23 leaves +0.02 mV at the output, and the comparator keeps the bit. That input is a tie, fifty times under the comparator's offset sigma, and the search still ends 0.80 mV from zero. The row search_directed counts it, so it stands in signoff/pending.
+In that run one directed case made a decision against the settled output. At ff, -40 C and 1.9 V with an untrimmed offset of 14 codes, the bit-0 trial at code 23 left +0.02 mV at the output, and the comparator kept the bit. The offset copy of the system bench was then half a DAC unit finger, and whole-code offsets put trials on ties (note on the directed offset cases). With the copy sized as a unit finger and the cases at 14.5, -14.5, 9.5 and -9.5 codes, the system bench was run again at all seven crossings (`signoff sim build/crossings/crossings.toml system --corner <the seven crossings> --samples 0 -j 4 --at offset_codes=14.5,-14.5,9.5,-9.5`): 28 of 28 searches make no decision against the settled output, end within -0.55 to 0.17 mV in 81.4 ns, and keep at least 4.43 ns of settling margin (ff, -40 C, 1.9 V). The table of the generated note above is from the earlier run and still shows the old miss.
 
 The tail network's held-tail tilt (rf_tilt_db) reads 1.88 to 2.15 dB, under its 2 dB budget at four crossings, and the driver Gm at 4.488 GHz reads 13.6 mS at ss, 85 C and 1.7 V, under its 14 mS budget. Neither is a row, and the conversion gain and spread rows hold there.

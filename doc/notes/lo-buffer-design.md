@@ -20,7 +20,7 @@ The cost of the choice is four coils of 18 nH outside the core (one per output),
 
 ## Results
 
-You can repeat the figures below with `signoff sim build/lobuf.toml lo_drive --corner C --samples 0 -j 1`. Here build/lobuf.toml is a private copy of signoff/majorband.toml with the lo_buffer cells, rf_match_iq and the lo_drive bench added. The cores are the extraction of mixer_core, and lo_buffer is simulated as its schematic.
+The figures below came from the first cut's runs on a private configuration that added the lo_buffer cells, rf_match_iq and the lo_drive bench to the single mixer's, and `signoff sim signoff/majorband_iq.toml lo_drive --corner C --samples 0 -j 1` repeats them. The cores are the extraction of mixer_core, and lo_buffer is simulated as its schematic.
 
 | Figure | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|
