@@ -25,15 +25,31 @@ def fundamental(time, values, frequency, start, stop):
     return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def path_phasor(tail, impedance, lo):
-    """IF phasor of one path with RF above the LO and a hard-switched quad.
+def impedance(plot, name, frequency):
+    """The complex value of a one-point .ac plot, which must be at the frequency asked."""
+    held = np.asarray(plot["frequency"].real)
+    if held.shape != (1,) or not np.isclose(held[0], frequency, rtol=1e-6):
+        raise ValueError(f"plot holds {held} Hz, not {frequency} Hz")
+    return complex(plot[name][0])
 
-    The IF takes the RF path's phase less the LO's, and its amplitude does not
-    follow the LO's, so only the LO phase enters.
+
+def efficiency(conversion, impedance):
+    """Quad conversion of a tail tone over the output impedance at its IF."""
+    if impedance == 0:
+        raise ValueError("no output impedance")
+    return conversion / impedance
+
+
+def path_phasor(tail, impedance, switching):
+    """IF phasor of one path, with RF above the LO.
+
+    The RF path's current into the quad tails, the output impedance at the IF
+    and the quad's conversion efficiency, which carries the LO's phase and the
+    switching that its amplitude and shape give.
     """
-    if lo == 0:
-        raise ValueError("no LO at the quad gates")
-    return tail * impedance * (lo / abs(lo)).conjugate()
+    if switching == 0:
+        raise ValueError("the quad converts nothing")
+    return tail * impedance * switching
 
 
 def phase_error_deg(phasor_i, phasor_q):

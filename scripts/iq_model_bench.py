@@ -12,17 +12,23 @@ from majorband import iq_model, raw  # noqa: E402
 from scripts import model_bench  # noqa: E402
 
 BANDS_MHZ = (3432, 3960, 4488)
-# LO periods left to settle the buffer and the coupling, then the periods fitted
-SETTLE_PERIODS = 12
-FIT_PERIODS = 8
+IF_HZ = 132e6
+# The tail tones sit 264 MHz above the LO, where every band's LO holds a whole
+# number of periods in each 264 MHz period, and two periods settle the LO's start.
+TAIL_IF_HZ = 264e6
+TAIL_AMPS = 100e-6
+SETTLE_PERIODS = 2
+FIT_PERIODS = 2
+STEP = "2p"
 
 
 def say(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def lo_stop(band):
-    return (SETTLE_PERIODS + FIT_PERIODS) / (band * 1e6)
+def window():
+    start = SETTLE_PERIODS / TAIL_IF_HZ
+    return start, start + FIT_PERIODS / TAIL_IF_HZ
 
 
 def run_blocks(folder, header, netlist):
@@ -30,7 +36,7 @@ def run_blocks(folder, header, netlist):
     with open(deck) as handle:
         text = handle.read()
     fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "BANDS": " ".join(map(str, BANDS_MHZ)),
-              "LO_STOP": f"{max(lo_stop(band) for band in BANDS_MHZ):.6g}"}
+              "TAIL_AMP": f"{TAIL_AMPS:.6g}", "TAIL_IF": f"{TAIL_IF_HZ:.6g}", "STEP": STEP, "STOP": f"{window()[1] * 1.001:.9g}"}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     if "@" in text:
@@ -38,20 +44,20 @@ def run_blocks(folder, header, netlist):
     path = os.path.join(folder, "iq_blocks.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    outputs = ["iq_zi.raw", "iq_zq.raw"] + [f"iq_{kind}_{band}.raw" for kind in ("rf", "lo") for band in BANDS_MHZ]
+    outputs = [f"iq_z{path}_{kind}.raw" for path in "iq" for kind in ("if", "tail")] + [f"iq_{kind}_{band}.raw" for kind in ("rf", "tail") for band in BANDS_MHZ]
     model_bench.run_deck(folder, path, outputs)
 
 
-def gate_lo(folder, band):
-    plot = raw.last(os.path.join(folder, f"iq_lo_{band}.raw"))
+def tail_run(folder, band):
+    """Quad-gate LO per side and each path's conversion of the tail tone, from one run."""
+    plot = raw.last(os.path.join(folder, f"iq_tail_{band}.raw"))
     time = plot["time"].real
-    frequency = band * 1e6
-    start = SETTLE_PERIODS / frequency
-    stop = start + FIT_PERIODS / frequency
-    port = iq_model.fundamental(time, plot["lo_port"].real, frequency, start, stop)
-    lo_i = iq_model.fundamental(time, plot["lo_i"].real, frequency, start, stop) / port
-    lo_q = iq_model.fundamental(time, plot["lo_q"].real, frequency, start, stop) / port
-    return lo_i, lo_q, abs(port)
+    start, stop = window()
+    lo_i = iq_model.fundamental(time, plot["lo_i"].real, band * 1e6, start, stop) / 2
+    lo_q = iq_model.fundamental(time, plot["lo_q"].real, band * 1e6, start, stop) / 2
+    conversion_i = iq_model.fundamental(time, plot["vout_i"].real, TAIL_IF_HZ, start, stop) / TAIL_AMPS
+    conversion_q = iq_model.fundamental(time, plot["vout_q"].real, TAIL_IF_HZ, start, stop) / TAIL_AMPS
+    return lo_i, lo_q, conversion_i, conversion_q
 
 
 def main():
@@ -69,25 +75,31 @@ def main():
     run_blocks(folder, header, netlist)
 
     # read each path's RF transfer and output impedance
-    z_i = complex(raw.last(os.path.join(folder, "iq_zi.raw"))["z_i"][0])
-    z_q = complex(raw.last(os.path.join(folder, "iq_zq.raw"))["z_q"][0])
-    say("iq_model_z_i_ohm", abs(z_i))
-    say("iq_model_z_q_ohm", abs(z_q))
+    z_i = [iq_model.impedance(raw.last(os.path.join(folder, f"iq_zi_{kind}.raw")), "z_i", frequency)
+           for kind, frequency in (("if", IF_HZ), ("tail", TAIL_IF_HZ))]
+    z_q = [iq_model.impedance(raw.last(os.path.join(folder, f"iq_zq_{kind}.raw")), "z_q", frequency)
+           for kind, frequency in (("if", IF_HZ), ("tail", TAIL_IF_HZ))]
+    say("iq_model_z_i_ohm", abs(z_i[0]))
+    say("iq_model_z_q_ohm", abs(z_q[0]))
 
-    # combine them with the quad-gate LO, band by band
+    # combine them with each path's quad conversion, band by band
     errors, imbalances, rejections = [], [], []
     for band in BANDS_MHZ:
         rf = raw.last(os.path.join(folder, f"iq_rf_{band}.raw"))
         tail_i, tail_q = complex(rf["tail_i"][0]), complex(rf["tail_q"][0])
-        lo_i, lo_q, port = gate_lo(folder, band)
-        phasor_i = iq_model.path_phasor(tail_i, z_i, lo_i)
-        phasor_q = iq_model.path_phasor(tail_q, z_q, lo_q)
+        lo_i, lo_q, conversion_i, conversion_q = tail_run(folder, band)
+        efficiency_i = iq_model.efficiency(conversion_i, z_i[1])
+        efficiency_q = iq_model.efficiency(conversion_q, z_q[1])
+        phasor_i = iq_model.path_phasor(tail_i, z_i[0], efficiency_i)
+        phasor_q = iq_model.path_phasor(tail_q, z_q[0], efficiency_q)
         error = iq_model.phase_error_deg(phasor_i, phasor_q)
         imbalance = iq_model.gain_imbalance_db(phasor_i, phasor_q)
         rejection = iq_model.image_rejection_db(phasor_i, phasor_q)
         say(f"iq_model_tail_ratio_{band}_db", 20 * math.log10(abs(tail_q / tail_i)))
-        say(f"iq_model_lo_i_{band}_v", port * abs(lo_i) / 2)
-        say(f"iq_model_lo_q_{band}_v", port * abs(lo_q) / 2)
+        say(f"iq_model_lo_i_{band}_v", abs(lo_i))
+        say(f"iq_model_lo_q_{band}_v", abs(lo_q))
+        say(f"iq_model_efficiency_i_{band}", abs(efficiency_i))
+        say(f"iq_model_efficiency_q_{band}", abs(efficiency_q))
         say(f"iq_model_phase_error_{band}_deg", error)
         say(f"iq_model_gain_imbalance_{band}_db", imbalance)
         say(f"iq_model_image_rejection_{band}_db", rejection)

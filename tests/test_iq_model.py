@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from majorband import iq_model
+from majorband import iq_model, raw
 
 
 def quadrature(error_deg=0.0, imbalance_db=0.0):
@@ -38,15 +38,29 @@ def test_lagging_q_gives_the_image():
     assert iq_model.image_rejection_db(phasor_i, phasor_q) < -100
 
 
-def test_path_phasor_takes_the_lo_phase_off():
-    lo_i = 0.74 * cmath.exp(0.0j)
-    lo_q = 0.70 * cmath.exp(-1j * math.pi / 2)
-    phasor_i = iq_model.path_phasor(0.01, 300, lo_i)
-    phasor_q = iq_model.path_phasor(0.01, 300, lo_q)
+def test_path_phasor_carries_the_quad_phase():
+    lead = cmath.exp(1j * math.pi / 2)
+    phasor_i = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.5 * 290, 290))
+    phasor_q = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.5 * 310 * lead, 310))
     assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
     assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
+    weaker = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.45 * 310 * lead, 310))
+    assert iq_model.gain_imbalance_db(phasor_i, weaker) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
     with pytest.raises(ValueError):
         iq_model.path_phasor(0.01, 300, 0)
+    with pytest.raises(ValueError):
+        iq_model.efficiency(1.0, 0)
+
+
+def test_impedance_needs_the_frequency_asked():
+    plot = raw.Plot("made up", "AC Analysis", "complex", ["frequency", "z_i"], np.array([[132e6], [600 - 20j]]))
+    assert iq_model.impedance(plot, "z_i", 132e6) == 600 - 20j
+    with pytest.raises(ValueError):
+        iq_model.impedance(plot, "z_i", 264e6)
+    two = raw.Plot("made up", "AC Analysis", "complex", ["frequency", "z_i"],
+                   np.array([[132e6, 264e6], [600 - 20j, 550 - 60j]]))
+    with pytest.raises(ValueError):
+        iq_model.impedance(two, "z_i", 132e6)
 
 
 def test_fundamental_amplitude_and_phase():

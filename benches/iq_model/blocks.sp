@@ -1,4 +1,4 @@
-majorband-mixer I/Q model fit, RF paths, output impedances and quad-gate LO
+majorband-mixer I/Q model fit, RF paths, output impedances and quad conversion
 
 * The placeholders are filled in by scripts/iq_model_bench.py. Every run below
 * is one netlist, so the fit of a mismatch sample comes from one die.
@@ -47,6 +47,10 @@ rc2 c2_s code2 50
 rc1 c1_s code1 50
 rc0 c0_s code0 50
 
+* tail tones, 264 MHz above the LO, into each path's quad tails
+itail_i xdut.xpair.tpi xdut.xpair.tni dc 0 sin(0 @TAIL_AMP@ {flo_mhz*1e6 + @TAIL_IF@} 0 0 0)
+itail_q xdut.xpair.tpq xdut.xpair.tnq dc 0 sin(0 @TAIL_AMP@ {flo_mhz*1e6 + @TAIL_IF@} 0 0 0)
+
 * baseband loads, and a differential test current into each path's outputs
 cbip bbip 0 0.5p
 cbin bbin 0 0.5p
@@ -69,29 +73,38 @@ foreach band @BANDS@
   write iq_rf_{$band}.raw tail_i tail_q
 end
 
-* output transimpedance of each path at the IF
+* output transimpedance of each path at the IF and at the tail tones' IF
 alter vrfp acmag=0
 alter vrfn acmag=0
 alter iinj_i acmag=1
 ac lin 1 132e6 132e6
 let z_i = v(bbip) - v(bbin)
-write iq_zi.raw z_i
+write iq_zi_if.raw z_i
+ac lin 1 @TAIL_IF@ @TAIL_IF@
+let z_i = v(bbip) - v(bbin)
+write iq_zi_tail.raw z_i
 alter iinj_i acmag=0
 alter iinj_q acmag=1
 ac lin 1 132e6 132e6
 let z_q = v(bbqp) - v(bbqn)
-write iq_zq.raw z_q
+write iq_zq_if.raw z_q
+ac lin 1 @TAIL_IF@ @TAIL_IF@
+let z_q = v(bbqp) - v(bbqn)
+write iq_zq_tail.raw z_q
 
-* LO at the quad gates, one short run per band
-save v(xdut.xpair.lop_gi) v(xdut.xpair.lon_gi) v(xdut.xpair.lop_gq) v(xdut.xpair.lon_gq) v(lop) v(lon) i(vvdd)
+* quad conversion of the tail tones with the LO running, one short run per band
+save v(xdut.xpair.lop_gi) v(xdut.xpair.lon_gi) v(xdut.xpair.lop_gq) v(xdut.xpair.lon_gq) v(lop) v(lon)
+save v(bbip) v(bbin) v(bbqp) v(bbqn)
 foreach band @BANDS@
   alterparam flo_mhz=$band
   reset
-  tran 1p @LO_STOP@ 0 1p
+  tran @STEP@ @STOP@ 0 @STEP@
   let lo_i = v(xdut.xpair.lop_gi) - v(xdut.xpair.lon_gi)
   let lo_q = v(xdut.xpair.lop_gq) - v(xdut.xpair.lon_gq)
   let lo_port = v(lop) - v(lon)
-  write iq_lo_{$band}.raw lo_i lo_q lo_port
+  let vout_i = v(bbip) - v(bbin)
+  let vout_q = v(bbqp) - v(bbqn)
+  write iq_tail_{$band}.raw lo_i lo_q lo_port vout_i vout_q
 end
 .endc
 .end
