@@ -20,6 +20,8 @@ rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
 * LO pins at static levels through 50 Ohm
+* lo_buffer's input capacitors block these levels and lo_coupling blocks its
+* outputs, so both quads sit balanced at vlo_cm, as in the single mixer's bench.
 vlop lop_s 0 0.4
 vlon lon_s 0 -0.4
 rlop lop_s lop 50

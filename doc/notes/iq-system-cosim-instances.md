@@ -10,8 +10,6 @@ The run then completes, but the I search is wrong. The shim that vlnggen compile
 
 ## Fix
 
-The Q instance loads its own copy of the library. The testbench copies build/logic/trim_sar_cosim.so into its run folder with `shell cp` in .control, before the transient, and the Q model names `./trim_sar_cosim_q.so` with `irreversible=2`. d_cosim opens the library at the first time point, so the copy is in place by then. A copy under build/logic would be rewritten under a run that has it loaded, so it is kept in the run folder.
+The Q instance loads its own copy of the library, build/logic/trim_sar_cosim_q.so, which `make logic` copies from the one that vlnggen builds, and its model sets `irreversible=2`. The first cut copied the library into the run folder with `shell cp` in .control. That moved a build step into the testbench, so the copy now belongs to the logic build, which rewrites it only when the library itself is rebuilt.
 
 With the copy, both instances gave the same trial codes, final codes and done times as a lone instance driven by the same pattern (I ended at code 21 and Q at code 18).
-
-A cleaner fix is for the logic build to make the second library itself, so that the testbench does not copy files at run time.

@@ -2,13 +2,13 @@
 
 The I/Q system testbench injects an untrimmed offset into each path as the system testbench does, with `offset_codes_i` and `offset_codes_q` in place of `offset_codes`. Each copy is 2 |offset_codes| DAC LSB fingers from vb_dac into one output of its own path.
 
-## What the copy gives now
+## The copy was half a finger
 
-The 14 and -15 code cases are meant to make the bit-4 trial cross zero by 1.5 codes. On the present circuit they do not. The single mixer's system testbench at tt with `offset_codes=14` reads an untrimmed offset of 14.9 mV and takes the trial codes 32, 16, 24, 20, 22, 23, which are those of the 9-code case. The code step near mid code is about 1.74 mV, so the copy acts as about 8.5 codes. The I/Q testbench shows the same behaviour in both paths, so it comes from the copy and the core, and not from the pair.
+In the first cut the 14 and -15 code cases did not make the bit-4 trial cross zero by 1.5 codes. The single mixer's system testbench at tt with `offset_codes=14` read an untrimmed offset of 14.9 mV and took the trial codes 32, 16, 24, 20, 22, 23, those of the 9-code case, so the copy acted as about 8.5 codes. The cause was the copy's finger, 2/1 against the DAC's 4/1 unit finger since the low-noise input. Both testbenches now use a 4/1 copy, and the directed cases are at half codes (14.5 and -14.5), because the zero lies at code 32 itself and whole codes put a trial on a tie. The note on the directed offset cases gives the single mixer's figures.
 
-You should therefore read the 14 and -15 cases as bit-3 cases until the copy is sized again. The pair's zero also lies at code 32 rather than between 31 and 32. With no offset, the output at code 32 reads -0.12 mV, so the search ends at code 32 with the half step, 0.68 mV high.
+With the real lo_buffer and the sized copy, both searches end within -0.69 to 0.15 mV in 81.42 ns at ss_cold and ff_hot with 14.5 and -14.5 codes, and at 0.80 and 0.34 mV at tt with 14 and -15 codes, with no wrong decision (`signoff sim signoff/majorband_iq.toml iq_system --corner C --samples 0`).
 
-## Results
+## First-cut results
 
 These runs used a private configuration in which lo_buffer is a resistive stand-in that feeds lop and lon to both paths through 50 Ohm. The Q path is therefore not in quadrature, which does not matter to the offset search. mixer_core was simulated as its extraction.
 
