@@ -4,17 +4,34 @@ set -u
 cd "$(dirname "$0")/.."
 
 mkdir -p build
-status=0
+rm -f build/signoff_*.status
+configs=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
+  configs+=("$config")
+done
+
+# Run the configurations side by side, because the I/Q pair's runs fill the
+# cores that the single mixer's long system runs and faults leave idle.
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
+  echo "== signoff run $config started $(date -u +%H:%M:%S), log build/signoff_$name.log"
+  ( signoff run "$config" > "build/signoff_$name.log" 2>&1; echo $? > "build/signoff_$name.status" ) &
+done
+wait
+
+status=0
+for config in "${configs[@]}"; do
+  name=$(basename "$config" .toml)
   echo "== signoff run $config"
-  signoff run "$config" 2>&1 | tee "build/signoff_$(basename "$config" .toml).log"
-  code=${PIPESTATUS[0]}
-  if [ "$code" -ne 0 ]; then
+  cat "build/signoff_$name.log"
+  code=$(cat "build/signoff_$name.status" 2>/dev/null || echo missing)
+  if [ "$code" != 0 ]; then
     echo "signoff run $config exited $code"
     status=1
   fi
 done
+echo "== finished $(date -u +%H:%M:%S)"
 
 echo "== open items (signoff/pending)"
 cat signoff/pending
