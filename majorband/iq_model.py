@@ -9,8 +9,12 @@ import numpy as np
 QUADRATURE_DEG = 90.0
 
 
-def fundamental(time, values, frequency, start, stop):
-    """Complex fundamental amplitude over [start, stop], which must hold whole periods."""
+def fundamental(time, values, frequency, start, stop, trend=0):
+    """Complex fundamental amplitude over [start, stop], which must hold whole periods.
+
+    With trend above zero, a polynomial of that order in time is fitted with
+    the tone and left out, so that a slow settling does not leak into it.
+    """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.size < 2 or time[0] > start or time[-1] < stop * (1 - 1e-9):
@@ -22,7 +26,13 @@ def fundamental(time, values, frequency, start, stop):
     points = max(64, int(round(periods)) * 64)
     grid = start + (stop - start) * (np.arange(points) + 0.5) / points
     samples = np.interp(grid, time, values)
-    return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
+    phase = 2 * np.pi * frequency * grid
+    if trend == 0:
+        return 2 * np.mean(samples * np.exp(-1j * phase))
+    position = (grid - start) / (stop - start)
+    columns = [position ** order for order in range(trend + 1)] + [np.cos(phase), np.sin(phase)]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, samples, rcond=None)
+    return complex(solution[-2], -solution[-1])
 
 
 def impedance(plot, name, frequency):

@@ -14,11 +14,13 @@ from scripts import model_bench  # noqa: E402
 BANDS_MHZ = (3432, 3960, 4488)
 IF_HZ = 132e6
 # The tail tones sit 264 MHz above the LO, where every band's LO holds a whole
-# number of periods in each 264 MHz period, and two periods settle the LO's start.
+# number of periods in each 264 MHz period. The outputs are still settling from
+# the LO's start, so a quadratic trend is fitted with each tone and left out.
 TAIL_IF_HZ = 264e6
 TAIL_AMPS = 100e-6
-SETTLE_PERIODS = 2
+SETTLE_PERIODS = 1
 FIT_PERIODS = 2
+TREND_ORDER = 2
 STEP = "2p"
 
 
@@ -55,8 +57,8 @@ def tail_run(folder, band):
     start, stop = window()
     lo_i = iq_model.fundamental(time, plot["lo_i"].real, band * 1e6, start, stop) / 2
     lo_q = iq_model.fundamental(time, plot["lo_q"].real, band * 1e6, start, stop) / 2
-    conversion_i = iq_model.fundamental(time, plot["vout_i"].real, TAIL_IF_HZ, start, stop) / TAIL_AMPS
-    conversion_q = iq_model.fundamental(time, plot["vout_q"].real, TAIL_IF_HZ, start, stop) / TAIL_AMPS
+    conversion_i = iq_model.fundamental(time, plot["vout_i"].real, TAIL_IF_HZ, start, stop, TREND_ORDER) / TAIL_AMPS
+    conversion_q = iq_model.fundamental(time, plot["vout_q"].real, TAIL_IF_HZ, start, stop, TREND_ORDER) / TAIL_AMPS
     return lo_i, lo_q, conversion_i, conversion_q
 
 

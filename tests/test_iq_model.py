@@ -71,6 +71,18 @@ def test_fundamental_amplitude_and_phase():
     assert cmath.phase(value) == pytest.approx(-0.5, abs=1e-3)
 
 
+def test_fundamental_leaves_out_a_settling_trend():
+    time = np.linspace(0, 12e-9, 12001)
+    tone = 0.08 * np.cos(2 * np.pi * 264e6 * time + 0.7)
+    settling = 0.06 * np.exp(-time / 4e-9)
+    start, stop = 1 / 264e6, 3 / 264e6
+    plain = iq_model.fundamental(time, tone + settling, 264e6, start, stop)
+    fitted = iq_model.fundamental(time, tone + settling, 264e6, start, stop, trend=2)
+    assert abs(abs(plain) - 0.08) > 1e-3
+    assert abs(fitted) == pytest.approx(0.08, rel=1e-3)
+    assert cmath.phase(fitted) == pytest.approx(0.7, abs=2e-3)
+
+
 def test_fundamental_refuses_short_or_partial_windows():
     time = np.linspace(0, 2e-9, 2001)
     values = np.cos(2 * np.pi * 3.96e9 * time)
