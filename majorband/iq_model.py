@@ -43,23 +43,20 @@ def impedance(plot, name, frequency):
     return complex(plot[name][0])
 
 
-def efficiency(conversion, impedance):
-    """Quad conversion of a tail tone over the output impedance at its IF."""
-    if impedance == 0:
-        raise ValueError("no output impedance")
-    return conversion / impedance
+def at_if(conversion, fitted, wanted):
+    """A path's conversion carried from the fitted tone to the IF tone.
 
-
-def path_phasor(tail, impedance, switching):
-    """IF phasor of one path, with RF above the LO.
-
-    The RF path's current into the quad tails, the output impedance at the IF
-    and the quad's conversion efficiency, which carries the LO's phase and the
-    switching that its amplitude and shape give.
+    conversion is the output at the fitted tone's IF over the RF EMF. fitted and
+    wanted are each (RF current into the tails, output impedance) at the fitted
+    and at the wanted tone, so the RF path and the output pole set the change
+    and the quad's switching is taken as the same at both.
     """
-    if switching == 0:
-        raise ValueError("the quad converts nothing")
-    return tail * impedance * switching
+    (tail_fitted, impedance_fitted), (tail_wanted, impedance_wanted) = fitted, wanted
+    if tail_fitted == 0 or impedance_fitted == 0:
+        raise ValueError("no RF path or output impedance at the fitted tone")
+    if conversion == 0:
+        raise ValueError("the path converts nothing")
+    return conversion * (tail_wanted / tail_fitted) * (impedance_wanted / impedance_fitted)
 
 
 def phase_error_deg(phasor_i, phasor_q):

@@ -8,16 +8,17 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from majorband import iq_model, raw  # noqa: E402
+from majorband import iq_model, measure, raw  # noqa: E402
 from scripts import model_bench  # noqa: E402
 
 BANDS_MHZ = (3432, 3960, 4488)
 IF_HZ = 132e6
-# The tail tones sit 264 MHz above the LO, where every band's LO holds a whole
-# number of periods in each 264 MHz period. The outputs are still settling from
-# the LO's start, so a quadratic trend is fitted with each tone and left out.
-TAIL_IF_HZ = 264e6
-TAIL_AMPS = 100e-6
+# The RF tone sits 264 MHz above the LO, where every band's LO holds a whole
+# number of periods in each 264 MHz period, so a run is a quarter of the gain
+# bench's. The outputs are still settling from the LO's start, so a quadratic
+# trend is fitted with each tone and left out.
+TONE_IF_HZ = 264e6
+RF_DBM = -30.0
 SETTLE_PERIODS = 1
 FIT_PERIODS = 2
 TREND_ORDER = 2
@@ -29,8 +30,8 @@ def say(name, value):
 
 
 def window():
-    start = SETTLE_PERIODS / TAIL_IF_HZ
-    return start, start + FIT_PERIODS / TAIL_IF_HZ
+    start = SETTLE_PERIODS / TONE_IF_HZ
+    return start, start + FIT_PERIODS / TONE_IF_HZ
 
 
 def run_blocks(folder, header, netlist):
@@ -38,7 +39,8 @@ def run_blocks(folder, header, netlist):
     with open(deck) as handle:
         text = handle.read()
     fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "BANDS": " ".join(map(str, BANDS_MHZ)),
-              "TAIL_AMP": f"{TAIL_AMPS:.6g}", "TAIL_IF": f"{TAIL_IF_HZ:.6g}", "STEP": STEP, "STOP": f"{window()[1] * 1.001:.9g}"}
+              "RF_EMF": f"{measure.available_amplitude(RF_DBM):.9g}", "TONE_IF": f"{TONE_IF_HZ:.6g}",
+              "TONE_IF_MHZ": f"{TONE_IF_HZ / 1e6:.0f}", "STEP": STEP, "STOP": f"{window()[1] * 1.001:.9g}"}
     for key, value in fields.items():
         text = text.replace(f"@{key}@", value)
     if "@" in text:
@@ -46,20 +48,32 @@ def run_blocks(folder, header, netlist):
     path = os.path.join(folder, "iq_blocks.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    outputs = [f"iq_z{path}_{kind}.raw" for path in "iq" for kind in ("if", "tail")] + [f"iq_{kind}_{band}.raw" for kind in ("rf", "tail") for band in BANDS_MHZ]
+    outputs = [f"iq_z{path}_{kind}.raw" for path in "iq" for kind in ("if", "tone")] + \
+        [f"iq_rf_{band}_{offset}.raw" for band in BANDS_MHZ for offset in (132, round(TONE_IF_HZ / 1e6))] + \
+        [f"iq_tone_{band}.raw" for band in BANDS_MHZ]
     model_bench.run_deck(folder, path, outputs)
 
 
-def tail_run(folder, band):
-    """Quad-gate LO per side and each path's conversion of the tail tone, from one run."""
-    plot = raw.last(os.path.join(folder, f"iq_tail_{band}.raw"))
+def tone_run(folder, band):
+    """Quad-gate LO per side and each path's conversion of the RF tone, from one run."""
+    plot = raw.last(os.path.join(folder, f"iq_tone_{band}.raw"))
     time = plot["time"].real
     start, stop = window()
     lo_i = iq_model.fundamental(time, plot["lo_i"].real, band * 1e6, start, stop) / 2
     lo_q = iq_model.fundamental(time, plot["lo_q"].real, band * 1e6, start, stop) / 2
-    conversion_i = iq_model.fundamental(time, plot["vout_i"].real, TAIL_IF_HZ, start, stop, TREND_ORDER) / TAIL_AMPS
-    conversion_q = iq_model.fundamental(time, plot["vout_q"].real, TAIL_IF_HZ, start, stop, TREND_ORDER) / TAIL_AMPS
+    emf = measure.available_amplitude(RF_DBM)
+    conversion_i = iq_model.fundamental(time, plot["vout_i"].real, TONE_IF_HZ, start, stop, TREND_ORDER) / emf
+    conversion_q = iq_model.fundamental(time, plot["vout_q"].real, TONE_IF_HZ, start, stop, TREND_ORDER) / emf
     return lo_i, lo_q, conversion_i, conversion_q
+
+
+def rf_path(folder, band):
+    """Each path's RF current into its tails at the IF tone and at the fitted tone."""
+    tails = []
+    for offset in (132, round(TONE_IF_HZ / 1e6)):
+        plot = raw.last(os.path.join(folder, f"iq_rf_{band}_{offset}.raw"))
+        tails.append((complex(plot["tail_i"][0]), complex(plot["tail_q"][0])))
+    return tails
 
 
 def main():
@@ -78,30 +92,27 @@ def main():
 
     # read each path's RF transfer and output impedance
     z_i = [iq_model.impedance(raw.last(os.path.join(folder, f"iq_zi_{kind}.raw")), "z_i", frequency)
-           for kind, frequency in (("if", IF_HZ), ("tail", TAIL_IF_HZ))]
+           for kind, frequency in (("if", IF_HZ), ("tone", TONE_IF_HZ))]
     z_q = [iq_model.impedance(raw.last(os.path.join(folder, f"iq_zq_{kind}.raw")), "z_q", frequency)
-           for kind, frequency in (("if", IF_HZ), ("tail", TAIL_IF_HZ))]
+           for kind, frequency in (("if", IF_HZ), ("tone", TONE_IF_HZ))]
     say("iq_model_z_i_ohm", abs(z_i[0]))
     say("iq_model_z_q_ohm", abs(z_q[0]))
 
-    # combine them with each path's quad conversion, band by band
+    # carry each path's conversion from the fitted tone to the IF tone, band by band
     errors, imbalances, rejections = [], [], []
     for band in BANDS_MHZ:
-        rf = raw.last(os.path.join(folder, f"iq_rf_{band}.raw"))
-        tail_i, tail_q = complex(rf["tail_i"][0]), complex(rf["tail_q"][0])
-        lo_i, lo_q, conversion_i, conversion_q = tail_run(folder, band)
-        efficiency_i = iq_model.efficiency(conversion_i, z_i[1])
-        efficiency_q = iq_model.efficiency(conversion_q, z_q[1])
-        phasor_i = iq_model.path_phasor(tail_i, z_i[0], efficiency_i)
-        phasor_q = iq_model.path_phasor(tail_q, z_q[0], efficiency_q)
+        (tail_i, tail_q), (tone_tail_i, tone_tail_q) = rf_path(folder, band)
+        lo_i, lo_q, conversion_i, conversion_q = tone_run(folder, band)
+        phasor_i = iq_model.at_if(conversion_i, (tone_tail_i, z_i[1]), (tail_i, z_i[0]))
+        phasor_q = iq_model.at_if(conversion_q, (tone_tail_q, z_q[1]), (tail_q, z_q[0]))
         error = iq_model.phase_error_deg(phasor_i, phasor_q)
         imbalance = iq_model.gain_imbalance_db(phasor_i, phasor_q)
         rejection = iq_model.image_rejection_db(phasor_i, phasor_q)
         say(f"iq_model_tail_ratio_{band}_db", 20 * math.log10(abs(tail_q / tail_i)))
         say(f"iq_model_lo_i_{band}_v", abs(lo_i))
         say(f"iq_model_lo_q_{band}_v", abs(lo_q))
-        say(f"iq_model_efficiency_i_{band}", abs(efficiency_i))
-        say(f"iq_model_efficiency_q_{band}", abs(efficiency_q))
+        say(f"iq_model_gain_i_{band}_db", 20 * math.log10(abs(phasor_i)))
+        say(f"iq_model_gain_q_{band}_db", 20 * math.log10(abs(phasor_q)))
         say(f"iq_model_phase_error_{band}_deg", error)
         say(f"iq_model_gain_imbalance_{band}_db", imbalance)
         say(f"iq_model_image_rejection_{band}_db", rejection)

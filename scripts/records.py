@@ -212,26 +212,42 @@ def collect_isolation():
 
 
 def collect_iq():
-    """Gather the I/Q pair's transistor and model samples at tt into records/."""
+    """Gather the I/Q pair's transistor and model samples at tt into records/, die by die."""
     out = os.path.join(ROOT, "records")
     runs = os.path.join(ROOT, "build", "records")
-    names = ["iq_phase_error_deg", "iq_gain_imbalance_db", "image_rejection_db", "iq_gain_min_db", "lo_peak_min_v", "lo_peak_max_v"]
-    transistors = sample_figures(os.path.join(runs, "iq_samples"), "iq_gain", names)
-    model_names = ["phase_error_deg", "gain_imbalance_db", "image_rejection_db"]
-    model = sample_figures(os.path.join(runs, "iq_model_samples"), "iq_model", model_names)
-    rows = [["transistors", number] + [values[name] for name in names] for number, values in transistors.items()]
-    rows += [["model", number] + [values[name] for name in model_names] + [""] * 3 for number, values in model.items()]
-    write_csv(os.path.join(out, "iq_samples.csv"), ["source", "sample", "phase_error_deg", "gain_imbalance_db", "image_rejection_db",
-                                                    "gain_min_db", "lo_peak_min_v", "lo_peak_max_v"], rows)
+    bands = (3432, 3960, 4488)
+    names = [f"{kind}_{band}_{unit}" for band in bands for kind, unit in (("phase_error", "deg"), ("gain_imbalance", "db"),
+                                                                           ("image_rejection", "db"))]
+    gates = [f"lo_gate_{gate}_3432_v" for gate in ("ip", "in")]
+    transistors = sample_figures(os.path.join(runs, "iq_samples"), "iq_gain", names + gates)
+    model = sample_figures(os.path.join(runs, "iq_model_samples"), "iq_model",
+                           [f"iq_model_{name}" for name in names] + ["iq_model_lo_i_3432_v"])
 
-    # Sample numbers name different dies in the two benches, so only the spreads compare.
-    for source, samples, keys in (("transistors", transistors, names[:3]), ("model", model, model_names)):
-        for label, key in zip(("phase_error_deg", "gain_imbalance_db", "image_rejection_db"), keys):
-            values = [sample[key] for sample in samples.values()]
-            model_bench.say(f"iq_{source}_{label}_mean", float(np.mean(values)))
-            model_bench.say(f"iq_{source}_{label}_sigma", float(np.std(values, ddof=1)))
-            worst = min(values) if label == "image_rejection_db" else max(values, key=abs)
-            model_bench.say(f"iq_{source}_{label}_worst", worst)
+    # The two decks place the same kit devices in the same order, so a sample
+    # number is one die in both; the I gate's LO amplitude must agree to show it.
+    rows = []
+    for number in transistors:
+        gate = sum(transistors[number][name] for name in gates) / 2
+        if abs(gate - model[number]["iq_model_lo_i_3432_v"]) > 0.5e-3:
+            sys.exit(f"records: sample {number} is not the same die in iq_gain and iq_model "
+                     f"({gate:.5f} V against {model[number]['iq_model_lo_i_3432_v']:.5f} V at the I gate)")
+        for band in bands:
+            values = [transistors[number][f"{kind}_{band}_{unit}"] for kind, unit in
+                      (("phase_error", "deg"), ("gain_imbalance", "db"), ("image_rejection", "db"))]
+            fitted = [model[number][f"iq_model_{kind}_{band}_{unit}"] for kind, unit in
+                      (("phase_error", "deg"), ("gain_imbalance", "db"), ("image_rejection", "db"))]
+            rows.append([number, band, *values, *fitted])
+    write_csv(os.path.join(out, "iq_samples.csv"), ["sample", "band_mhz", "phase_error_deg", "gain_imbalance_db",
+                                                    "image_rejection_db", "model_phase_error_deg",
+                                                    "model_gain_imbalance_db", "model_image_rejection_db"], rows)
+    for label, column in (("phase_error_deg", 2), ("gain_imbalance_db", 3)):
+        transistor = [row[column] for row in rows]
+        fitted = [row[column + 3] for row in rows]
+        model_bench.say(f"iq_transistor_{label}_sigma", float(np.std(transistor, ddof=1)))
+        model_bench.say(f"iq_model_{label}_sigma", float(np.std(fitted, ddof=1)))
+        model_bench.say(f"iq_model_less_transistor_{label}_worst", max((m - t for m, t in zip(fitted, transistor)), key=abs))
+    model_bench.say("iq_transistor_image_rejection_min_db", min(row[4] for row in rows))
+    model_bench.say("iq_model_image_rejection_min_db", min(row[7] for row in rows))
 
 
 def collect(trim_only=False):

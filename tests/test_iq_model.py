@@ -38,18 +38,20 @@ def test_lagging_q_gives_the_image():
     assert iq_model.image_rejection_db(phasor_i, phasor_q) < -100
 
 
-def test_path_phasor_carries_the_quad_phase():
+def test_at_if_carries_the_path_and_the_pole():
     lead = cmath.exp(1j * math.pi / 2)
-    phasor_i = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.5 * 290, 290))
-    phasor_q = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.5 * 310 * lead, 310))
+    fitted = (0.010 * cmath.exp(-0.2j), 450 * cmath.exp(-0.6j))
+    wanted = (0.011 * cmath.exp(-0.1j), 590 * cmath.exp(-0.33j))
+    phasor_i = iq_model.at_if(2.0 * cmath.exp(0.4j), fitted, wanted)
+    assert abs(phasor_i) == pytest.approx(2.0 * 1.1 * 590 / 450)
+    assert cmath.phase(phasor_i) == pytest.approx(0.4 + 0.1 + 0.27)
+    phasor_q = iq_model.at_if(2.0 * cmath.exp(0.4j) * lead * 0.9, fitted, wanted)
     assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
-    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
-    weaker = iq_model.path_phasor(0.01, 300, iq_model.efficiency(0.45 * 310 * lead, 310))
-    assert iq_model.gain_imbalance_db(phasor_i, weaker) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
+    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
     with pytest.raises(ValueError):
-        iq_model.path_phasor(0.01, 300, 0)
+        iq_model.at_if(0, fitted, wanted)
     with pytest.raises(ValueError):
-        iq_model.efficiency(1.0, 0)
+        iq_model.at_if(1.0, (0, 450), wanted)
 
 
 def test_impedance_needs_the_frequency_asked():

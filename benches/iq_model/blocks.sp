@@ -1,4 +1,4 @@
-majorband-mixer I/Q model fit, RF paths, output impedances and quad conversion
+majorband-mixer I/Q model fit, RF paths, output impedances and conversion
 
 * The placeholders are filled in by scripts/iq_model_bench.py. Every run below
 * is one netlist, so the fit of a mismatch sample comes from one die.
@@ -19,9 +19,10 @@ xdut rfp rfn lop lon bbip bbin bbqp bbqn iref clk comp_i comp_q
 * half-LSB trim bits held low through 50 Ohm
 rhalf half 0 50
 
-* RF port, 1 V differential ac EMF through 50 Ohm per side
-vrfp rfp_s 0 dc 0 ac 0.5
-vrfn rfn_s 0 dc 0 ac 0.5 180
+* RF port, 1 V differential ac EMF through 50 Ohm per side, and in the
+* transients a -30 dBm tone 264 MHz above the LO
+vrfp rfp_s 0 dc 0 ac 0.5 sin(0 @RF_EMF@ {flo_mhz*1e6 + @TONE_IF@} 0 0 0)
+vrfn rfn_s 0 dc 0 ac 0.5 180 sin(0 @RF_EMF@ {flo_mhz*1e6 + @TONE_IF@} 0 0 180)
 rrfp rfp_s rfp 50
 rrfn rfn_s rfn 50
 
@@ -47,10 +48,6 @@ rc2 c2_s code2 50
 rc1 c1_s code1 50
 rc0 c0_s code0 50
 
-* tail tones, 264 MHz above the LO, into each path's quad tails
-itail_i xdut.xpair.tpi xdut.xpair.tni dc 0 sin(0 @TAIL_AMP@ {flo_mhz*1e6 + @TAIL_IF@} 0 0 0)
-itail_q xdut.xpair.tpq xdut.xpair.tnq dc 0 sin(0 @TAIL_AMP@ {flo_mhz*1e6 + @TAIL_IF@} 0 0 0)
-
 * baseband loads, and a differential test current into each path's outputs
 cbip bbip 0 0.5p
 cbin bbin 0 0.5p
@@ -63,36 +60,38 @@ iinj_q bbqn bbqp dc 0 ac 0
 set num_threads=1
 op
 
-* RF to each path's tail coils at the three tones
+* RF to each path's tail coils at both tones of each band
 * lo_coupling blocks the static LO, so both quads sit balanced at vlo_cm.
 foreach band @BANDS@
-  let tone = $band*1e6 + 132e6
-  ac lin 1 $&tone $&tone
-  let tail_i = l.xdut.xpair.xcoils_i.lp#branch - l.xdut.xpair.xcoils_i.ln#branch
-  let tail_q = l.xdut.xpair.xcoils_q.lp#branch - l.xdut.xpair.xcoils_q.ln#branch
-  write iq_rf_{$band}.raw tail_i tail_q
+  foreach offset 132 @TONE_IF_MHZ@
+    let tone = $band*1e6 + $offset*1e6
+    ac lin 1 $&tone $&tone
+    let tail_i = l.xdut.xpair.xcoils_i.lp#branch - l.xdut.xpair.xcoils_i.ln#branch
+    let tail_q = l.xdut.xpair.xcoils_q.lp#branch - l.xdut.xpair.xcoils_q.ln#branch
+    write iq_rf_{$band}_{$offset}.raw tail_i tail_q
+  end
 end
 
-* output transimpedance of each path at the IF and at the tail tones' IF
+* output transimpedance of each path at both IFs
 alter vrfp acmag=0
 alter vrfn acmag=0
 alter iinj_i acmag=1
 ac lin 1 132e6 132e6
 let z_i = v(bbip) - v(bbin)
 write iq_zi_if.raw z_i
-ac lin 1 @TAIL_IF@ @TAIL_IF@
+ac lin 1 @TONE_IF@ @TONE_IF@
 let z_i = v(bbip) - v(bbin)
-write iq_zi_tail.raw z_i
+write iq_zi_tone.raw z_i
 alter iinj_i acmag=0
 alter iinj_q acmag=1
 ac lin 1 132e6 132e6
 let z_q = v(bbqp) - v(bbqn)
 write iq_zq_if.raw z_q
-ac lin 1 @TAIL_IF@ @TAIL_IF@
+ac lin 1 @TONE_IF@ @TONE_IF@
 let z_q = v(bbqp) - v(bbqn)
-write iq_zq_tail.raw z_q
+write iq_zq_tone.raw z_q
 
-* quad conversion of the tail tones with the LO running, one short run per band
+* conversion of the RF tone with the LO running, one short run per band
 save v(xdut.xpair.lop_gi) v(xdut.xpair.lon_gi) v(xdut.xpair.lop_gq) v(xdut.xpair.lon_gq) v(lop) v(lon)
 save v(bbip) v(bbin) v(bbqp) v(bbqn)
 foreach band @BANDS@
@@ -104,7 +103,7 @@ foreach band @BANDS@
   let lo_port = v(lop) - v(lon)
   let vout_i = v(bbip) - v(bbin)
   let vout_q = v(bbqp) - v(bbqn)
-  write iq_tail_{$band}.raw lo_i lo_q lo_port vout_i vout_q
+  write iq_tone_{$band}.raw lo_i lo_q lo_port vout_i vout_q
 end
 .endc
 .end
