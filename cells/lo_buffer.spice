@@ -20,19 +20,19 @@ xrg2 vb_gain vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 xcg vb_gain vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * limiter tail reference
-* The divider sets about 0.27 V at tt, with 50 uA from the replica flowing in
-* and 100 uA drawn out by the sink. The net 50 uA across the divider's 5 kOhm
-* lowers the voltage at the high resistor corner and raises it at the low one,
-* which partly cancels the supply's own move at ss_cold and ff_hot.
-xrt1 vdd vt vss sky130_fd_pr__res_high_po w=0.35 l=16.8
-xrt2 vt vss vss sky130_fd_pr__res_high_po w=0.35 l=6.03
-xmk vt iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=4 mult=4
+* The replica runs at L = 2 and the tail fingers at L = 0.25, so the tail sits
+* about 0.1 V above vt at tt, and more at 85 C than at -40 C. That rise offsets
+* the chain's loss of gain at 85 C, and it keeps the supply's share of the tail
+* current under half.
+xrt1 vdd vt vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrt2 vt vss vss sky130_fd_pr__res_high_po w=0.35 l=0.9
+xmk vt iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2 mult=2
 
-* replica of one limiter tail finger, 50 uA
+* tail replica, 50 uA
 xmrn pref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=2 mult=2
 xmrp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=4 mult=4
 xmrs vb_tail pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=4 mult=4
-xmr vb_tail vb_tail vt vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.25 nf=1 ad=2.175 as=2.175 pd=16.16 ps=16.16
+xmr vb_tail vb_tail vt vss sky130_fd_pr__nfet_01v8 w=7.5 l=2 nf=1 ad=2.175 as=2.175 pd=16.16 ps=16.16
 xct vb_tail vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * one gain and limiting stage per phase

@@ -1,10 +1,8 @@
 * LO gain and limiting stage, one phase
 
 * The limiter drives a tank of an 18 nH coil (off the core, Q = 10 at 3.96 GHz),
-* a res_high_po in parallel and the lo_coupling load, with a loaded Q near 1.3
-* so that the three bands stay within a few percent. Its tail current is a
-* voltage across a res_high_po, so the swing follows that voltage and not the
-* resistor corner.
+* a res_high_po in parallel and the lo_coupling load. The pair does not switch
+* fully at 4 GHz, so the swing follows the chain's gain as well as the tail.
 .subckt lo_limiter inp inn outp outn vb_gain vb_tail iref vdd vss
 
 * gate bias from the shared divider
@@ -28,15 +26,15 @@ xgr gain_source vss vss sky130_fd_pr__res_high_po w=1.41 l=11
 xl1 outn gain_p source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=4 mult=4
 xl2 outp gain_n source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 m=4 mult=4
 
-* limiter tail, vt across 158 Ohm
+* limiter tail, about 0.18 V across 140 Ohm
 xlt source vb_tail tail vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.25 nf=1 ad=1.0875 as=2.175 pd=8.08 ps=16.16 m=32 mult=32
-xrt tail vss vss sky130_fd_pr__res_high_po w=5.73 l=1.5
+xrt tail vss vss sky130_fd_pr__res_high_po w=5.73 l=1.2
 
 * tank, Q = 10 coils at 3.96 GHz
 lp vdd lp_r 18n
 rlp lp_r outp 44.8
 ln vdd ln_r 18n
 rln ln_r outn 44.8
-xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=1.7
-xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=1.7
+xrp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.5
+xrn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.5
 .ends

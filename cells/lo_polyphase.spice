@@ -6,7 +6,8 @@
 * two inputs share mid, which sits at an AC ground by symmetry. The first stage
 * then splits the input into an RC and a CR branch, whose outputs are 90 degrees
 * apart at every frequency, and the residual of the notch appears mostly as an
-* amplitude difference that the limiters reduce. qp lags ip.
+* amplitude difference. The limiters only partly limit, so that difference
+* reaches the quad gates. qp lags ip.
 .subckt lo_polyphase inp inn ip in qp qn mid vss
 
 * first stage, 1.99 kOhm and 27 fF
