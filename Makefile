@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/majorband.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps logic model records records-isolation records-iq layout extracted layout-caps layout-png system check test plots crossings clean
+.PHONY: all deps logic model records records-isolation records-iq crossings-iq layout extracted layout-caps layout-png system check test plots crossings clean
 
 all: logic model extracted
 
@@ -70,6 +70,12 @@ plots: deps
 # every bench at the corner crossings, outside CI
 crossings: deps logic model extracted
 	$(PYTHON) scripts/crossings.py
+
+# the LO drive of the I/Q pair at the corner crossings, outside CI
+CROSSING_NAMES := ss_hot_low,ff_hot_low,ff_cold_high,sf_typical,fs_typical,ss_cold_low_rc,ff_hot_high_rc
+crossings-iq: deps logic model extracted
+	$(PYTHON) scripts/crossings.py --iq-config
+	signoff sim build/crossings/crossings_iq.toml lo_drive --corner $(CROSSING_NAMES) --samples 0 -j 4 --out build/crossings/iq
 
 # long linearity, isolation and calibration records, outside CI
 records: deps logic model extracted

@@ -16,6 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "crossings"
 CONFIG = WORK / "crossings.toml"
+CONFIG_IQ = WORK / "crossings_iq.toml"
 TABLE = ROOT / "doc" / "notes" / "corner-crossings-table.md"
 
 # name, process, supply, temperature, passives
@@ -45,15 +46,15 @@ FIGURES = {
 ROW_LINE = re.compile(r"^row (\S+), (met|missed|not measured)[^:]*: (.*)$")
 
 
-def write_config():
-    lines = ['# Made by scripts/crossings.py, do not edit', 'include = "signoff/majorband.toml"', ""]
+def write_config(include="signoff/majorband.toml", path=CONFIG):
+    lines = ['# Made by scripts/crossings.py, do not edit', f'include = "{include}"', ""]
     for name, process, vdd, temp, passives in CROSSINGS:
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passives:
             lines += [f'res = "{passives}"', f'cap = "{passives}"']
         lines.append("")
     WORK.mkdir(parents=True, exist_ok=True)
-    CONFIG.write_text("\n".join(lines))
+    path.write_text("\n".join(lines))
 
 
 def command(corner, cores, benches=BENCHES):
@@ -142,7 +143,14 @@ def main():
     parser.add_argument("--only", help="crossings to run, with commas between them")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas between them")
     parser.add_argument("--collect", action="store_true", help="write the table from the logs of the last runs, running nothing")
+    parser.add_argument("--iq-config", action="store_true", help="write the I/Q pair's crossings configuration and stop")
     args = parser.parse_args()
+
+    if args.iq_config:
+        write_config("signoff/majorband_iq.toml", CONFIG_IQ)
+        print(f"crossings: wrote {CONFIG_IQ.relative_to(ROOT)}")
+        print("crossings: " + ",".join(name for name, *_ in CROSSINGS))
+        return 0
 
     write_config()
     wanted = args.only.split(",") if args.only else [name for name, *_ in CROSSINGS]

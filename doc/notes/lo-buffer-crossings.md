@@ -16,7 +16,7 @@ The tail carries about 1.28 mA at tt (0.18 V across 140 Ohm) against 1.6 mA befo
 
 ## Results
 
-`signoff sim build/lofix_cross.toml lo_drive --corner C --samples 0 -j 1` at each corner, where the private configuration includes signoff/majorband_iq.toml and adds the seven crossings. The cores are the extraction of mixer_core, and lo_buffer is its schematic.
+The figures came from `signoff sim` of lo_drive at each corner and crossing, which `make crossings-iq` repeats for the seven crossings (the configuration build/crossings/crossings_iq.toml includes signoff/majorband_iq.toml and adds them). The cores are the extraction of mixer_core, and lo_buffer is its schematic.
 
 | Corner | lo_peak_min_v | lo_peak_max_v | lo_phase_error_deg | lo_buffer_power_mw |
 |---|---|---|---|---|
