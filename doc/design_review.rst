@@ -567,3 +567,117 @@ once simulated, and their runs are given here.
      - The system bench is run at the seven crossings.
      - ``make crossings``
 
+
+Review of the I/Q pair
+----------------------
+
+Two findings of the review of the plan's steps beyond the specification
+bear on the pair, and the first cut of the pair was then read by one
+reviewer who had only the specification, the architecture and the design,
+and who ran single benches where a case needed one. Each finding was checked
+with a run before it was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N3
+     - A resistor-loaded limiter with its tail from iref moves I·R by 14%
+       with the resistor corner, and reaching 0.36 V in about 90 fF needs
+       about 2.6 mA a phase, over the buffer's power.
+     - Serious
+     - The limiter drives a tank of an 18 nH coil outside the core with a
+       res_high_po across it, and its tail is a voltage across a matched
+       res_high_po. The LO port is left a high impedance (1.2 kOhm a side).
+       lo_buffer takes 6.3 mW at tt.
+     - rows ``lo_drive``, ``lo_drive_high``, ``lo_buffer_power``,
+       ``iq_power``, the note on the LO buffer
+   * - N5
+     - Two extracted paths and lo_buffer on 16 samples would break the CI
+       time.
+     - Serious
+     - The 16-sample rows are judged through a phasor model fitted from one
+       short run of the pair per sample. The whole pair runs on transistors
+       at the three corners and on four samples of its own, and
+       ``make records-iq`` runs 16 transistor samples beside the model.
+       Each bench states its CPU time at tt.
+     - rows ``*_mismatch`` and ``*_samples``, the README's bench table
+   * - Q1
+     - At ff, 85 C and 1.7 V the quad gates read 0.319 to 0.351 V, because
+       both biases of lo_buffer followed the supply and the limiter does not
+       fully switch. A comment claimed a cancellation that did not happen.
+     - Serious
+     - Partly mended. The tail replica is long and vt low, so the supply
+       sets under half of the tail voltage, and the spread over the
+       crossings fell from 1.62 to 1.40. Four crossings still miss the
+       window (0.338 to 0.473 V), and the budget stands in signoff/pending.
+       The comment is corrected.
+     - ``make crossings-iq``, the note on the LO buffer drive at the corner
+       crossings
+   * - Q2
+     - The model took only the LO's phase, so an amplitude difference of
+       1.7% between the I and Q gates (0.020 dB on the transistors) read
+       1e-7 dB in the model.
+     - Serious
+     - The model is fitted from an RF tone 264 MHz above the LO with the LO
+       running, carried to the IF by each path's RF transfer and output
+       impedance. On the same 16 dies it lies within 0.15 deg and 0.04 dB of
+       the transistors.
+     - rows ``iq_phase_error_mismatch``, ``iq_gain_imbalance_mismatch``,
+       ``image_rejection_mismatch``, the note on the I/Q model,
+       records/iq_samples.csv
+   * - Q3
+     - The offset row named 14 and -15 codes while the system benches'
+       offset copy, half a DAC unit finger, gave about 8.5 codes.
+     - Serious
+     - The copy is a unit finger in both system benches, and the directed
+       cases are at half codes, because whole codes put a trial on a tie.
+       The single mixer's directed cases now cross the bits they name at
+       every corner and crossing with no wrong decision. The pair has no
+       trim coverage bench of its own, which stands in signoff/pending.
+     - rows ``iq_offset_cal``, ``offset_cal_bit4``, ``offset_cal_bit3``,
+       ``search_directed``, the note on the directed offset cases
+   * - Q4
+     - The pair's two cm_loops have no stability row.
+     - Minor
+     - Not built. Each loop is the single mixer's on the same core and
+       loads, and the two share only nodes that feed gates. It stands in
+       signoff/pending.
+     - row ``cm_loop_stability`` of the single mixer
+   * - Q5
+     - The only fault of the pair moves a transistor row, not a model row.
+     - Minor
+     - Kept. A fault on the 16-sample model rows reruns 16 samples, about
+       15 minutes of CPU time, and the model rows are compared die by die
+       with the transistors in the records instead.
+     - ``make records-iq``
+   * - Q6
+     - The buffer power row named one band while the bench takes the
+       greatest of three.
+     - Minor
+     - The row's text is corrected.
+     - row ``lo_buffer_power``
+   * - Q7
+     - The pair's S11 bench does not hold a quad state, against what its
+       comment implied.
+     - Minor
+     - The comment says that both quads sit balanced, as in the single
+       mixer's S11 bench.
+     - benches/iq_s11.sp
+   * - Q8
+     - The quadrature error of the mismatch row uses most of its 2 deg.
+     - Note
+     - Kept, with its figure in the README. The transistors on 16 dies
+       agree with the model's spread.
+     - row ``iq_phase_error_mismatch``
+   * - Q9
+     - Two notes were stale.
+     - Note
+     - Brought to the built benches.
+     - the notes on two trim searches in one co-simulation and on the I/Q
+       gain bench with an ideal quadrature

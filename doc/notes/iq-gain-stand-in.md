@@ -22,3 +22,7 @@ Before lo_buffer was available, the testbench was run at tt with the core extrac
 The paths add less than 0.05 deg and 0.01 dB, so nearly all of the quadrature and imbalance budget is left to lo_buffer. The gain of each path is 0.6 to 1.1 dB below the single mixer's at tt, and its spread over the bands grows from 0.49 to 0.95 dB (gain testbench on the same commit, 13.33, 13.27 and 12.85 dB). The loss grows toward the top band, and its cause in the shared ladder has not been traced yet. The LO at the gates is 0.369 V peak from a 50 Ohm source, near the low end of the 0.36 to 0.44 V window, and the supply power does not yet contain lo_buffer.
 
 The run takes about 80 s of CPU time on one thread, post script included.
+
+## With lo_buffer
+
+The stand-in has been replaced by lo_buffer in every bench. The paths still lose about 1 dB against the single mixer, because the shared ladder's degeneration is 1.15 nH rather than half of the single mixer's 1.7 nH (the S11 sweep of the pair needed the larger value), so each driver's gate sees less of the source. The README gives the pair's figures from the sign-off run.
