@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import measure, raw
+from . import measure, post, raw
 from .post import BANDS_MHZ, IF_HZ, RF_POWER_DBM, GAIN_RF_START, folder, gain_window, say, supply
 
 GATES = ("gate_ip", "gate_in", "gate_qp", "gate_qn")
@@ -133,16 +133,7 @@ def post_gain():
 
 
 def main(argv):
-    benches = {"gain": post_gain}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python3 -m majorband.iq {'|'.join(benches)}", file=sys.stderr)
-        return 2
-    try:
-        benches[argv[1]]()
-    except (raw.RawError, measure.MeasureError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.dispatch("majorband.iq", {"gain": post_gain}, argv)
 
 
 if __name__ == "__main__":

@@ -317,10 +317,10 @@ def post_system():
     say("gain_db", tone_gain_db(time, plot["vout"].real, SYSTEM_RF_START))
 
 
-def main(argv):
-    benches = {"gain": post_gain, "s11": post_s11, "two_tone": post_two_tone, "system": post_system}
+def dispatch(module, benches, argv):
+    """Run the post script that argv names, and turn a measurement error into exit status 1."""
     if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python3 -m majorband.post {'|'.join(benches)}", file=sys.stderr)
+        print(f"usage: python3 -m {module} {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
         benches[argv[1]]()
@@ -328,6 +328,10 @@ def main(argv):
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return dispatch("majorband.post", {"gain": post_gain, "s11": post_s11, "two_tone": post_two_tone, "system": post_system}, argv)
 
 
 if __name__ == "__main__":
