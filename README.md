@@ -44,7 +44,7 @@ The mismatch rows run 16 fixed-seed samples each, and every row holds the draws 
 | Offset after calibration, every sample at ss_cold and ff_hot (project row) | system | within 8 mV | -1.83 to 2.39 mV | met, extracted core |
 | Comparator input offset sigma at tt, ss_cold, ff_hot (project row) | comparator_offset | at most 1.0 mV | 0.53, 0.55, 0.54 mV | met, schematic blocks |
 
-The project's own rows guard the bias, the loops, the search and the margins of the low-noise input. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14 and -15 codes) or the bit-3 trial (9 and -10 codes) overshoots by 1.5 codes.
+The project's own rows guard the bias, the loops, the search and the margins of the low-noise input. They run at tt, ss_cold and ff_hot. The directed rows run the system bench with an untrimmed offset that the bit-4 trial (14.5 and -14.5 codes) or the bit-3 trial (9.5 and -9.5 codes) overshoots by 1.5 codes. The offsets are half codes, because the zero lies at code 32 and a whole number of codes would put a trial on a tie (note on the directed offset cases).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The trim logic has its own rows, run once because no transistor corner applies t
 | Slack at ss_n40C_1v60, 5% derate | flow | at least 0 ns | 0.281 ns | met, routed trim_sar |
 | Slack at ff_n40C_1v95, 5% derate | flow | at least 0 ns | 0.155 ns | met, routed trim_sar |
 
-Every bench, the system bench included, was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 6` on commit 6af43e6, whose circuits this release keeps), with the core extracted. Every locked row is met at every crossing, the gain is at least 11.9 dB and the gain spread at most 1.21 dB at each, and every project row is met but one. At ff, -40 C and 1.9 V one directed search keeps its bit-0 trial on a tie of +0.02 mV, which the search_directed row counts as a decision against the settled output, while the offset still ends 0.80 mV from zero. It stands in signoff/pending. The generated table is the note on the corner crossings table, and the note on the corner crossings gives the worst case of each figure.
+Every bench, the system bench included, was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 6` on commit 6af43e6, whose circuits this release keeps), with the core extracted. Every locked row is met at every crossing, the gain is at least 11.9 dB and the gain spread at most 1.21 dB at each, and every project row is met but one. At ff, -40 C and 1.9 V one directed search decided its bit-0 trial on a tie of +0.02 mV, because the system bench's offset copy was then half a DAC unit finger and put a trial on zero. With the copy sized and the cases at half codes, the system bench was run again at the seven crossings with the four directed offsets (28 runs), and every search ends within -0.55 to 0.17 mV in 81.4 ns with no decision against the settled output. The generated table is the note on the corner crossings table, which keeps the first run's figures, and the note on the corner crossings gives the worst case of each figure.
 
 Every open item is listed with its reason in signoff/pending, which CI prints.
 
