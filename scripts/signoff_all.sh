@@ -11,12 +11,16 @@ for config in signoff/*.toml; do
   configs+=("$config")
 done
 
-# Run the configurations side by side, because the I/Q pair's runs fill the
-# cores that the single mixer's long system runs and faults leave idle.
+# Run the configurations side by side, with the I/Q pair at the lowest
+# priority. Run at equal priority the two oversubscribed the cores and the
+# whole took 32.5 minutes, while the pair at low priority only fills the cores
+# that the single mixer's long system runs and faults leave idle.
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
-  echo "== signoff run $config started $(date -u +%H:%M:%S), log build/signoff_$name.log"
-  ( signoff run "$config" > "build/signoff_$name.log" 2>&1; echo $? > "build/signoff_$name.status" ) &
+  priority=0
+  case "$name" in majorband_iq) priority=19 ;; esac
+  echo "== signoff run $config started $(date -u +%H:%M:%S) at niceness $priority, log build/signoff_$name.log"
+  ( nice -n "$priority" signoff run "$config" > "build/signoff_$name.log" 2>&1; echo $? > "build/signoff_$name.status" ) &
 done
 wait
 
