@@ -654,7 +654,9 @@ with a run before it was mended.
      - Minor
      - Kept. A fault on the 16-sample model rows reruns 16 samples, about
        15 minutes of CPU time, and the model rows are compared die by die
-       with the transistors in the records instead.
+       with the transistors in the records instead. The fault itself is
+       aimed at the lo_drive row of the short LO drive bench, to keep CI
+       within 30 minutes.
      - ``make records-iq``
    * - Q6
      - The buffer power row named one band while the bench takes the

@@ -1,6 +1,6 @@
 # majorband-mixer
 
-majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY130 that converts UWB band group 1 (LO at 3.432, 3.960 or 4.488 GHz) to zero IF. Two current-bleeding pairs let the switching quad run at two thirds of the driver current and the loads at less than that, so the loads drop little DC while the driver keeps its transconductance. The RF ladder ends in the driver's own series resonator, so the gate sees the passive voltage gain of the match and no resistor terminates it. A coil and a MIM between each driver drain and its quad pair resonate near 6 GHz and lift the RF current toward the top band. A 6-bit DAC inside the second bleeding pair trims the baseband offset, with a half-LSB unit that centres the result, and a SAR search in synthesisable SystemVerilog sets it at start-up from a StrongARM comparator on the outputs.
+majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY130 that converts UWB band group 1 (LO at 3.432, 3.960 or 4.488 GHz) to zero IF. Two current-bleeding pairs let the switching quad run at two thirds of the driver current and the loads at less than that, so the loads drop little DC while the driver keeps its transconductance. The RF ladder ends in the driver's own series resonator, so the gate sees the passive voltage gain of the match and no resistor terminates it. A coil and a MIM between each driver drain and its quad pair resonate near 6 GHz and lift the RF current toward the top band. A 6-bit DAC inside the second bleeding pair trims the baseband offset, with a half-LSB unit that centres the result, and a SAR search in synthesisable SystemVerilog sets it at start-up from a StrongARM comparator on the outputs. A second mode, mixer_iq_top, pairs two such paths behind one RF port with one LO buffer that drives both quads in quadrature (section I/Q pair).
 
 ```
  rfp/rfn 100 Ohm --> rf_match --> driver pair --> tail_coils --> quad --> loads --> bbp/bbn
@@ -91,7 +91,7 @@ The trim logic has its own rows, run once because no transistor corner applies t
 
 Every bench, the system bench included, was also run once, outside CI, at the seven corner crossings of process, supply, temperature and passives (`make crossings`, as `scripts/crossings.py -j 6` on commit 6af43e6, whose circuits this release keeps), with the core extracted. Every locked row is met at every crossing, the gain is at least 11.9 dB and the gain spread at most 1.21 dB at each, and every project row is met but one. At ff, -40 C and 1.9 V one directed search decided its bit-0 trial on a tie of +0.02 mV, because the system bench's offset copy was then half a DAC unit finger and put a trial on zero. With the copy sized and the cases at half codes, the system bench was run again at the seven crossings with the four directed offsets (28 runs), and every search ends within -0.55 to 0.17 mV in 81.4 ns with no decision against the settled output. The generated table is the note on the corner crossings table, which keeps the first run's figures, and the note on the corner crossings gives the worst case of each figure.
 
-Every open item is listed with its reason in signoff/pending, which CI prints.
+Every open item of both configurations is listed with its reason in signoff/pending, which CI prints.
 
 The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majorband/spec` from the sign-off run named above.
 
