@@ -144,7 +144,7 @@ def sample_figures(folder, bench, names, corner="tt"):
         if not entry.startswith(f"{corner}_sample_"):
             continue
         text = ""
-        for log in ("run.log", "post.log"):
+        for log in ("run.log", "post.log", "command.log"):
             path = os.path.join(base, entry, log)
             if os.path.exists(path):
                 with open(path) as handle:
@@ -224,11 +224,13 @@ def collect_iq():
                            [f"iq_model_{name}" for name in names] + ["iq_model_lo_i_3432_v"])
 
     # The two decks place the same kit devices in the same order, so a sample
-    # number is one die in both; the I gate's LO amplitude must agree to show it.
+    # number is one die in both. The I gate's LO amplitude shows it: it spreads
+    # by about 5 mV sigma over dies, and the two benches, which fit it over
+    # different windows, must agree within 1 mV on every sample.
     rows = []
     for number in transistors:
         gate = sum(transistors[number][name] for name in gates) / 2
-        if abs(gate - model[number]["iq_model_lo_i_3432_v"]) > 0.5e-3:
+        if abs(gate - model[number]["iq_model_lo_i_3432_v"]) > 1e-3:
             sys.exit(f"records: sample {number} is not the same die in iq_gain and iq_model "
                      f"({gate:.5f} V against {model[number]['iq_model_lo_i_3432_v']:.5f} V at the I gate)")
         for band in bands:

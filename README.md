@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit e682198; the earlier run on 9b2826f gave the same values line for line). mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core gives SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit ca4d7e6). Every row of the single mixer reads as in the earlier fresh-clone runs on e682198 and 9b2826f, except the directed search rows, whose offsets moved to half codes. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core and the I/Q pair's configuration give SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The project's own rows guard the bias, the loops, the search and the margins of 
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | | | 0.48 mV worst | met, extracted core |
+| Offset after calibration, directed bit-4 and bit-3 cases | system | within 8 mV | -0.44 mV worst | -0.60 mV worst | -0.34 mV worst | met, extracted core |
 | Decisions against the settled output, directed cases | system | 0 | 0 | 0 | 0 | met, extracted core |
 | Settling time from the last code change to the strobe | system | at least 4 ns | 4.75 ns | 5.21 ns | 4.54 ns | met, extracted core |
 | iref headroom below vdd | s11 | at least 0.3 V | 1.01 V | 0.88 V | 1.15 V | met, extracted core |
@@ -99,6 +99,74 @@ The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majo
 ![S11](doc/img/s11.png)
 ![Start-up trim](doc/img/calibration_tt.png)
 
+## I/Q pair
+
+mixer_iq_top is the second mode of the IP: one RF port, two mixer paths and one LO buffer, for a zero-IF receiver that needs both quadratures. The ladder's last section resonates the gates of both paths' drivers, which share gate and source, and each path holds the drawn core with its own tail coils, lo_coupling, cm_loop, comparator and code drivers. One bias_mirror and one strobe chain serve both. lo_buffer takes the single differential LO of the specification at a high impedance (about 1.2 kOhm a side), splits it into I and Q in a two-stage RC polyphase, and restores the drive with a gain stage and a limiter per phase. Each limiter drives a tank of an 18 nH coil outside the core with a res_high_po across it, and its tail current is a low reference voltage across a matched res_high_po, so its swing does not follow the resistor corner. The Q LO lags the I LO by 90 degrees, so with RF above the LO the Q output leads the I output.
+
+```
+                       +--> tail_coils, mixer_core (I) --> bbip/bbin --> comparator --> comp_i
+ rfp/rfn --> rf_match_iq (one ladder, both drivers' gates)
+                       +--> tail_coils, mixer_core (Q) --> bbqp/bbqn --> comparator --> comp_q
+ lop/lon --> lo_buffer: lo_polyphase --> lo_limiter (I) --> lo_coupling --> quad (I)
+                                     --> lo_limiter (Q) --> lo_coupling --> quad (Q)
+ iref --> bias_mirror --> both paths     codei, halfi <-- trim_sar (I)    codeq, halfq <-- trim_sar (Q)
+```
+
+| Pin | Direction | Description |
+|---|---|---|
+| rfp, rfn | in | RF input, 100 Ohm differential |
+| lop, lon | in | LO, 0.4 V peak per side from 50 Ohm, about 1.2 kOhm per side at the pin |
+| bbip, bbin, bbqp, bbqn | out | I and Q baseband outputs, common mode vdd - 0.40 V, 0.5 pF per side |
+| iref | in | 50 uA reference current |
+| clk | in | 10 ns calibration clock, one strobe chain for both comparators |
+| comp_i, comp_q | out | comparator decisions, to each path's trim_sar |
+| codei[5:0], halfi, codeq[5:0], halfq | in | each path's trim code and half-LSB bit |
+| vdd, vss | supply | 1.8 V |
+
+Two trim_sar instances run together on one clk, rst_n and en. In co-simulation the Q instance loads its own copy of the library (build/logic/trim_sar_cosim_q.so) and passes its own value to cm_irreversible(), because the vlnggen shim keeps one output table per loaded file (note on two trim searches in one co-simulation).
+
+signoff/majorband_iq.toml is the pair's configuration, of kind models, with the single mixer's three corners written in it and rows of its own. It includes no locked file. Every figure below is from `signoff run signoff/majorband_iq.toml` in the fresh-clone run of .ci/run named in the Results section, with both cores simulated as the extraction of the drawn mixer_core and every other block as its schematic. The verdict of that run is SIGNOFF PASS, with 18 of 18 spec items and its one fault caught.
+
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Lowest gain of both paths over the bands (iq_gain_min) | iq_gain | at least 5 dB | 11.38 dB | 12.01 dB | 10.66 dB |
+| Largest gain spread of either path (iq_gain_spread) | iq_gain | at most 3 dB | 0.58 dB | 0.69 dB | 0.55 dB |
+| Quadrature error at the IF, worst band (iq_phase_error) | iq_gain | within 2 deg | -0.31 deg | 0.25 deg | 0.39 deg |
+| Gain imbalance, Q over I, worst band (iq_gain_imbalance) | iq_gain | within 0.2 dB | 0.017 dB | -0.026 dB | -0.019 dB |
+| Image rejection of I - jQ, worst band (image_rejection) | iq_gain | at least 30 dB | 51.1 dB | 51.4 dB | 48.9 dB |
+| Least LO peak per side at a quad gate (lo_drive) | lo_drive | at least 0.36 V | 0.404 V | 0.370 V | 0.389 V |
+| Greatest LO peak per side at a quad gate (lo_drive_high) | lo_drive | at most 0.44 V | 0.432 V | 0.413 V | 0.414 V |
+| Worst S11 of the shared port (iq_s11) | iq_s11 | at most -6 dB | -11.3 dB | -11.8 dB | -10.7 dB |
+| Offset of both paths after both searches, 14.5 and -14.5 codes untrimmed (iq_offset_cal) | iq_system | within 8 mV | -0.59 mV | -0.70 mV | -0.46 mV |
+| Later done after en (iq_cal_time) | iq_system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns |
+| Supply power of the pair (iq_power, tt only) | iq_gain | at most 36 mW | 21.8 mW | | |
+| Supply power of lo_buffer (lo_buffer_power, tt only) | lo_drive | at most 8 mW | 6.31 mW | | |
+| DSB noise-figure estimate of the I path (iq_noise_figure, stretch) | iq_noise | at most 12 dB | 9.8 dB | 9.0 dB | 10.2 dB |
+
+The mismatch rows of the pair are judged in two ways. The whole pair runs on transistors on four fixed-seed samples of its own, and the 16-sample rows go through a phasor model (note on the I/Q model), which the iq_model bench fits on each sample from one short run of the pair: each path's RF transfer and output impedance from an .ac, and its conversion of an RF tone 264 MHz above the LO with the LO running. The two benches place the same kit devices in the same order, so a sample number is one die in both, and on the 16 dies of `make records-iq` the model lies within 0.20 deg and 0.04 dB of the transistors at every band (records/iq_samples.csv). The quadrature row uses 1.94 of its 2 deg, most of it the buffer's mismatch and its systematic error of -0.3 deg.
+
+| Row | Bench | Limit | Figure |
+|---|---|---|---|
+| Quadrature error on 4 samples of the pair (iq_phase_error_samples) | iq_gain | within 2 deg on every sample | -1.35 to 0.40 deg |
+| Gain imbalance on 4 samples (iq_gain_imbalance_samples) | iq_gain | within 0.2 dB on every sample | -0.044 to 0.092 dB |
+| Image rejection on 4 samples (image_rejection_samples) | iq_gain | at least 30 dB on every sample | 38.1 dB least |
+| Quadrature error, 3 sigma about the mean of 16 samples (iq_phase_error_mismatch) | iq_model | within 2 deg | -1.94 to 1.10 deg |
+| Gain imbalance, 3 sigma about the mean of 16 samples (iq_gain_imbalance_mismatch) | iq_model | within 0.2 dB | -0.138 to 0.119 dB |
+| Image rejection on every one of 16 samples (image_rejection_mismatch) | iq_model | at least 30 dB | 37.9 dB least |
+
+The times below are the CPU time of one run at tt on one thread, post script included (`signoff sim signoff/majorband_iq.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on commit ca4d7e6's circuits). The configuration runs iq_gain at the three corners and on four samples, iq_model on 16 samples, the others at the three corners, and its fault reruns lo_drive, about 43 minutes of CPU time in all.
+
+| Bench | What it runs | Time at tt |
+|---|---|---|
+| iq_gain | mixer_iq_top at mid codes, the LO alone for 30.3 ns, then RF at -30 dBm 132 MHz above each band's LO; I and Q phasors at the IF from one run, the LO fundamental at the four quad gates, supply power | 103 s |
+| iq_s11 | .ac of the shared RF port, both quads balanced | 3 s |
+| lo_drive | lo_buffer into mixer_iq_pair with its own supply source, 2 ns to settle and ten LO periods per band | 14 s |
+| iq_system | both trim searches in d_cosim, en 0.1 ns after a clock edge, untrimmed offsets per path (offset_codes_i, offset_codes_q) | 193 s |
+| iq_noise | the single mixer's noise estimate on the I path, the Q quad a quarter period behind | 24 s |
+| iq_model | command: one deck of the pair per corner or sample, the phasor model fitted from it | 53 s a run, 16 runs at tt |
+
+`make records-iq` runs, outside CI, the pair's 16 samples on transistors beside the model (records/iq_samples.csv), and `make crossings-iq` runs lo_drive at the seven crossings. The LO drive holds its window at the three corners but not at four crossings (0.338 to 0.473 V), which stands in signoff/pending with its three recorded attempts (note on the LO buffer drive at the corner crossings). The pair's planted fault is a second-stage polyphase resistor on the wrong phase (tests/faults/polyphase_resistor_phase.patch), which the lo_drive row catches (0.178 to 0.189 V at the three corners).
+
 ## Getting started
 
 You need ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, OpenROAD-flow-scripts with $FLOW_HOME set, Yosys, Magic, Netgen, KLayout (with its Python module for the layout picture), the SKY130 PDK under $PDK_ROOT, Python 3 with pip, and `signoff`. `signoff` is a required tool: it runs the benches at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in signoff/pending.
@@ -115,7 +183,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation library of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took about 22 minutes on eight cores (17 minutes of it the spec rows of the models configuration, 4.5 minutes its six faults, and under a minute the analog configuration).  `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation libraries of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took 26 minutes on eight cores. It runs the three configurations side by side: the single mixer's took 20 minutes (15.5 minutes of spec rows and 4.3 minutes of its six faults), the analog configuration of mixer_core about 2 minutes, and the I/Q pair's, at the lowest priority so that it fills the cores that the others leave idle, ended 26 minutes after the start. `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
@@ -224,13 +292,13 @@ The planted faults of the models configuration are a late done in trim_sar (caug
 
 ## Records
 
-`make records` runs, outside CI, the sweeps too long for it. They are committed in records/ with the generator scripts/records.py, and records/README.md names the runs.
+`make records` runs, outside CI, the sweeps too long for it, and `make records-iq` the I/Q pair's 16 samples on transistors beside its model. They are committed in records/ with the generator scripts/records.py, and records/README.md names the runs.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit per block, mixer_top joins them |
+| cells | one SPICE subcircuit per block, mixer_top and mixer_iq_top join them |
 | layout | the Magic script that draws mixer_core |
 | rtl | trim_sar and its co-simulation shell |
 | benches | ngspice decks |

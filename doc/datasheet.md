@@ -79,6 +79,31 @@ At ss_cold and ff_hot the 16 samples of each corner end between -1.83 and 2.39 m
 
 The plot is drawn by `make records` (records/linearity_3960.png) on this release and copied here. At tt the transistors' IIP3 from two tones at -25 dBm reads -1.2 dBm in that record and their 1 dB compression point lies near -11.4 dBm, where the model reads -2.6 dBm and -12.3 dBm. The model adds its two cubic terms in magnitude, so it stays under the transistors.
 
+## I/Q pair
+
+mixer_iq_top holds two mixer paths behind one RF port and one LO buffer, for a zero-IF receiver. The Q LO lags the I LO by 90 degrees at every band, so with RF above the LO the Q output leads the I output by 90 degrees, and the wanted signal is I - jQ. The pins are those of the single mixer with the outputs, comparator decisions and trim codes doubled (bbip, bbin, bbqp, bbqn, comp_i, comp_q, codei[5:0], halfi, codeq[5:0], halfq). The LO pins present about 1.2 kOhm per side, so the 50 Ohm source's 0.4 V reaches them nearly unloaded. lo_buffer needs four 18 nH coils outside the core, one at each limiter output, with a Q of 10.
+
+To calibrate, run both trim searches together from one en, with the LO at 3.960 GHz and the RF port terminated. Both are done 81.4 ns after en.
+
+Every figure below is from `signoff run signoff/majorband_iq.toml` in the same fresh-clone run as the table above. Both cores are the extraction of the drawn mixer_core.
+
+| Parameter | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Conversion gain, each path, lowest band | 11.38 dB | 12.01 dB | 10.66 dB | at least 5 dB |
+| Gain spread of either path over the bands | 0.58 dB | 0.69 dB | 0.55 dB | at most 3 dB |
+| Quadrature error at the IF, worst band | -0.31 deg | 0.25 deg | 0.39 deg | within 2 deg |
+| Gain imbalance, Q over I, worst band | 0.017 dB | -0.026 dB | -0.019 dB | within 0.2 dB |
+| Image rejection of I - jQ, worst band | 51.1 dB | 51.4 dB | 48.9 dB | at least 30 dB |
+| LO peak per side at the quad gates | 0.404 to 0.432 V | 0.370 to 0.413 V | 0.389 to 0.414 V | 0.36 to 0.44 V |
+| Worst S11 of the shared port, 3.168 to 4.752 GHz | -11.3 dB | -11.8 dB | -10.7 dB | at most -6 dB |
+| Offset of both paths after calibration, 14.5 codes untrimmed | -0.59 mV | -0.70 mV | -0.46 mV | within 8 mV |
+| Calibration time of both searches | 81.4 ns | 81.4 ns | 81.4 ns | at most 100 ns |
+| DSB noise-figure estimate, I path | 9.8 dB | 9.0 dB | 10.2 dB | at most 12 dB (stretch) |
+| Supply power of the pair, LO buffer included | 21.8 mW | | | at most 36 mW at tt |
+| Supply power of lo_buffer | 6.31 mW | | | at most 8 mW at tt |
+
+Over mismatch at tt, the quadrature error reads -1.94 to 1.10 deg (3 sigma of 16 samples through the model) and the gain imbalance -0.138 to 0.119 dB, and the image rejection is at least 37.9 dB on every sample. The LO at the quad gates holds 0.36 to 0.44 V per side at the three corners, but not at four of the seven crossings of process, supply, temperature and passives (0.338 to 0.473 V), and four mismatch samples at tt span 0.390 to 0.456 V (the note on the LO buffer).
+
 ## Layout
 
 The core (driver pair, both bleeding pairs, quad, trim DAC and loads) is drawn in Magic by layout/mixer_core.tcl. It occupies 9964 um2 (105.8 by 94.2 um), which is mixer_core.area_um2 from `signoff run signoff/mixer_core.toml`, passes DRC with zero errors in the KLayout deck and Magic's full rules, and matches its schematic in LVS. The coils, the input ladder and the remaining blocks are not drawn.

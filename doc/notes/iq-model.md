@@ -12,7 +12,7 @@ Each path's conversion is carried from the 264 MHz IF to the 132 MHz IF by the r
 
 ## Agreement with the transistors
 
-The iq_gain and iq_model decks place the same kit devices in the same order, so a sample number names the same die in both (the LO amplitude at the I gate agrees within 0.2 mV on every sample). On the 16 tt samples the model's phase error lies within 0.15 deg and its gain imbalance within 0.04 dB of the transistors' at every band (`signoff sim signoff/majorband_iq.toml iq_gain iq_model --corner tt --samples 16`, on the first cut of lo_buffer). The spreads agree too: 0.46 deg against 0.49 deg of phase error sigma at 3.432 GHz, and 0.037 against 0.033 dB of imbalance sigma. `make records-iq` repeats the comparison die by die into records/iq_samples.csv.
+The iq_gain and iq_model decks place the same kit devices in the same order, so a sample number names the same die in both (the LO amplitude at the I gate agrees within 0.2 mV on every sample). On the 16 tt samples the model's phase error lies within 0.15 deg and its gain imbalance within 0.04 dB of the transistors' at every band (`signoff sim signoff/majorband_iq.toml iq_gain iq_model --corner tt --samples 16`, on the first cut of lo_buffer). The spreads agree too: 0.46 deg against 0.49 deg of phase error sigma at 3.432 GHz, and 0.037 against 0.033 dB of imbalance sigma. On the lo_buffer of this release, `make records-iq` gives the comparison die by die in records/iq_samples.csv: the model lies within 0.20 deg and 0.04 dB of the transistors at every band of the 16 dies, with a phase error sigma of 0.376 deg in both, and the least image rejection reads 37.9 dB in the model and 38.1 dB on the transistors.
 
 ## Earlier versions
 
