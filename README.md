@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit ca4d7e6). Every row of the single mixer reads as in the earlier fresh-clone runs on e682198 and 9b2826f, except the directed search rows, whose offsets moved to half codes. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core and the I/Q pair's configuration give SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit ca4d7e6, and the run on 7356375, whose documents-only changes gave the same values in both configurations). Every row of the single mixer reads as in the earlier fresh-clone runs on e682198 and 9b2826f, except the directed search rows, whose offsets moved to half codes. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core and the I/Q pair's configuration give SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -183,7 +183,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation libraries of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took 26 minutes on eight cores. It runs the three configurations side by side: the single mixer's took 20 minutes (15.5 minutes of spec rows and 4.3 minutes of its six faults), the analog configuration of mixer_core about 2 minutes, and the I/Q pair's, at the lowest priority so that it fills the cores that the others leave idle, ended 26 minutes after the start. `make system CORNER=ss_cold` runs another corner.
+Both commands install the Python packages of requirements.txt, build the co-simulation libraries of trim_sar, and draw and extract mixer_core from source first. `make check`, run by .ci/run in a fresh clone with an empty HOME, took 26 minutes on eight cores on ca4d7e6 and 27.4 minutes on 7356375. It runs the three configurations side by side: the single mixer's took 20 minutes (15.5 minutes of spec rows and 4.3 minutes of its six faults), the analog configuration of mixer_core about 2 minutes, and the I/Q pair's, at the lowest priority so that it fills the cores that the others leave idle, ended 26 minutes after the start. `make system CORNER=ss_cold` runs another corner.
 
 ## Pins
 
