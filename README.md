@@ -13,7 +13,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell downconversion mixer for SKY13
 
 ## Results
 
-Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit ca4d7e6, and the run on 7356375, whose documents-only changes gave the same values in both configurations). Every row of the single mixer reads as in the earlier fresh-clone runs on e682198 and 9b2826f, except the directed search rows, whose offsets moved to half codes. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core and the I/Q pair's configuration give SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
+Every figure below is a transistor-level simulation from one `signoff run signoff/majorband.toml` on the circuits and layout of this release, as .ci/run made it in a fresh clone (the run of December 25, 2026, on commit ca4d7e6, and the run on 7356375, after commits that change documents, records and the records collector only, which gave the same values in both configurations). Every row of the single mixer reads as in the earlier fresh-clone runs on e682198 and 9b2826f, except the directed search rows, whose offsets moved to half codes. mixer_core is simulated as the extraction of its drawn layout, and every other block as its schematic with the wire estimates between blocks. The model rows come from the Verilog-A model, fitted in the same run at each corner from block simulations of the extracted core. `make check` repeats the same run. The datasheet for users of the IP is doc/datasheet.md. The verdict of that run is SIGNOFF PASS, and the analog configuration of mixer_core and the I/Q pair's configuration give SIGNOFF PASS in the same run. The figures that the specification and the architecture budget but no row judges, and that are not met, stand in signoff/pending.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
