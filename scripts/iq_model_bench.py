@@ -8,7 +8,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from majorband import iq_model, measure, raw  # noqa: E402
+from majorband import iq, iq_model, measure, raw  # noqa: E402
 from scripts import model_bench  # noqa: E402
 
 BANDS_MHZ = (3432, 3960, 4488)
@@ -105,9 +105,9 @@ def main():
         lo_i, lo_q, conversion_i, conversion_q = tone_run(folder, band)
         phasor_i = iq_model.at_if(conversion_i, (tone_tail_i, z_i[1]), (tail_i, z_i[0]))
         phasor_q = iq_model.at_if(conversion_q, (tone_tail_q, z_q[1]), (tail_q, z_q[0]))
-        error = iq_model.phase_error_deg(phasor_i, phasor_q)
-        imbalance = iq_model.gain_imbalance_db(phasor_i, phasor_q)
-        rejection = iq_model.image_rejection_db(phasor_i, phasor_q)
+        error = iq.phase_error_deg(phasor_i, phasor_q)
+        imbalance = iq.gain_imbalance_db(phasor_i, phasor_q)
+        rejection = iq.image_rejection_db(phasor_i, phasor_q)
         say(f"iq_model_tail_ratio_{band}_db", 20 * math.log10(abs(tail_q / tail_i)))
         say(f"iq_model_lo_i_{band}_v", abs(lo_i))
         say(f"iq_model_lo_q_{band}_v", abs(lo_q))
@@ -121,8 +121,8 @@ def main():
         rejections.append(rejection)
 
     print(f"iq model figures, the worst of the three bands, {core} core:", flush=True)
-    say("phase_error_deg", iq_model.worst(errors))
-    say("gain_imbalance_db", iq_model.worst(imbalances))
+    say("phase_error_deg", iq.signed_worst(errors))
+    say("gain_imbalance_db", iq.signed_worst(imbalances))
     say("image_rejection_db", min(rejections))
 
 

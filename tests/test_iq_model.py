@@ -4,38 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from majorband import iq_model, raw
-
-
-def quadrature(error_deg=0.0, imbalance_db=0.0):
-    phasor_i = 0.02 * cmath.exp(0.3j)
-    phasor_q = phasor_i * 10 ** (imbalance_db / 20) * cmath.exp(1j * math.radians(90 + error_deg))
-    return phasor_i, phasor_q
-
-
-def textbook_irr_db(error_deg, imbalance_db):
-    gain = 10 ** (imbalance_db / 20)
-    angle = math.radians(error_deg)
-    return 10 * math.log10((1 + 2 * gain * math.cos(angle) + gain ** 2) / (1 - 2 * gain * math.cos(angle) + gain ** 2))
-
-
-def test_known_error_and_imbalance():
-    phasor_i, phasor_q = quadrature(1.5, 0.15)
-    assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(1.5, abs=1e-9)
-    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(0.15, abs=1e-9)
-    assert iq_model.image_rejection_db(phasor_i, phasor_q) == pytest.approx(textbook_irr_db(1.5, 0.15), abs=1e-6)
-    assert 35 < iq_model.image_rejection_db(phasor_i, phasor_q) < 40
-
-
-def test_swapped_paths_flip_the_error_and_the_image():
-    phasor_i, phasor_q = quadrature(1.5, 0.15)
-    assert iq_model.phase_error_deg(phasor_q, phasor_i) == pytest.approx(178.5, abs=1e-9)
-    assert iq_model.image_rejection_db(phasor_q, phasor_i) == pytest.approx(-textbook_irr_db(1.5, 0.15), abs=1e-6)
-
-
-def test_lagging_q_gives_the_image():
-    phasor_i, phasor_q = quadrature(-180.0)
-    assert iq_model.image_rejection_db(phasor_i, phasor_q) < -100
+from majorband import iq, iq_model, measure, raw
 
 
 def test_at_if_carries_the_path_and_the_pole():
@@ -46,22 +15,22 @@ def test_at_if_carries_the_path_and_the_pole():
     assert abs(phasor_i) == pytest.approx(2.0 * 1.1 * 590 / 450)
     assert cmath.phase(phasor_i) == pytest.approx(0.4 + 0.1 + 0.27)
     phasor_q = iq_model.at_if(2.0 * cmath.exp(0.4j) * lead * 0.9, fitted, wanted)
-    assert iq_model.phase_error_deg(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
-    assert iq_model.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
-    with pytest.raises(ValueError):
+    assert iq.phase_error_deg(phasor_i, phasor_q) == pytest.approx(0.0, abs=1e-9)
+    assert iq.gain_imbalance_db(phasor_i, phasor_q) == pytest.approx(20 * math.log10(0.9), abs=1e-9)
+    with pytest.raises(measure.MeasureError):
         iq_model.at_if(0, fitted, wanted)
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasureError):
         iq_model.at_if(1.0, (0, 450), wanted)
 
 
 def test_impedance_needs_the_frequency_asked():
     plot = raw.Plot("made up", "AC Analysis", "complex", ["frequency", "z_i"], np.array([[132e6], [600 - 20j]]))
     assert iq_model.impedance(plot, "z_i", 132e6) == 600 - 20j
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasureError):
         iq_model.impedance(plot, "z_i", 264e6)
     two = raw.Plot("made up", "AC Analysis", "complex", ["frequency", "z_i"],
                    np.array([[132e6, 264e6], [600 - 20j, 550 - 60j]]))
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasureError):
         iq_model.impedance(two, "z_i", 132e6)
 
 
@@ -88,15 +57,7 @@ def test_fundamental_leaves_out_a_settling_trend():
 def test_fundamental_refuses_short_or_partial_windows():
     time = np.linspace(0, 2e-9, 2001)
     values = np.cos(2 * np.pi * 3.96e9 * time)
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasureError):
         iq_model.fundamental(time, values, 3.96e9, 1e-9, 1e-9 + 8 / 3.96e9)
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasureError):
         iq_model.fundamental(time, values, 3.96e9, 0.5e-9, 1.0e-9)
-
-
-def test_worst_keeps_the_sign_in_both_orders():
-    assert iq_model.worst([0.5, -1.2]) == -1.2
-    assert iq_model.worst([-1.2, 0.5]) == -1.2
-    assert iq_model.worst([1.3, -1.2]) == 1.3
-    with pytest.raises(ValueError):
-        iq_model.worst([])
