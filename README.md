@@ -127,32 +127,32 @@ Two trim_sar instances run together on one clk, rst_n and en. In co-simulation t
 
 signoff/majorband_iq.toml is the pair's configuration, of kind models, with the single mixer's three corners written in it and rows of its own. It includes no locked file. Every figure below is from `signoff run signoff/majorband_iq.toml` in the fresh-clone run of .ci/run named in the Results section, with both cores simulated as the extraction of the drawn mixer_core and every other block as its schematic. The verdict of that run is SIGNOFF PASS, with 18 of 18 spec items and its one fault caught.
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| Lowest gain of both paths over the bands (iq_gain_min) | iq_gain | at least 5 dB | 11.38 dB | 12.01 dB | 10.66 dB |
-| Largest gain spread of either path (iq_gain_spread) | iq_gain | at most 3 dB | 0.58 dB | 0.69 dB | 0.55 dB |
-| Quadrature error at the IF, worst band (iq_phase_error) | iq_gain | within 2 deg | -0.31 deg | 0.25 deg | 0.39 deg |
-| Gain imbalance, Q over I, worst band (iq_gain_imbalance) | iq_gain | within 0.2 dB | 0.017 dB | -0.026 dB | -0.019 dB |
-| Image rejection of I - jQ, worst band (image_rejection) | iq_gain | at least 30 dB | 51.1 dB | 51.4 dB | 48.9 dB |
-| Least LO peak per side at a quad gate (lo_drive) | lo_drive | at least 0.36 V | 0.404 V | 0.370 V | 0.389 V |
-| Greatest LO peak per side at a quad gate (lo_drive_high) | lo_drive | at most 0.44 V | 0.432 V | 0.413 V | 0.414 V |
-| Worst S11 of the shared port (iq_s11) | iq_s11 | at most -6 dB | -11.3 dB | -11.8 dB | -10.7 dB |
-| Offset of both paths after both searches, 14.5 and -14.5 codes untrimmed (iq_offset_cal) | iq_system | within 8 mV | -0.59 mV | -0.70 mV | -0.46 mV |
-| Later done after en (iq_cal_time) | iq_system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns |
-| Supply power of the pair (iq_power, tt only) | iq_gain | at most 36 mW | 21.8 mW | | |
-| Supply power of lo_buffer (lo_buffer_power, tt only) | lo_drive | at most 8 mW | 6.31 mW | | |
-| DSB noise-figure estimate of the I path (iq_noise_figure, stretch) | iq_noise | at most 12 dB | 9.8 dB | 9.0 dB | 10.2 dB |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Lowest gain of both paths over the bands (iq_gain_min) | iq_gain | at least 5 dB | 11.38 dB | 12.01 dB | 10.66 dB | met, extracted cores |
+| Largest gain spread of either path (iq_gain_spread) | iq_gain | at most 3 dB | 0.58 dB | 0.69 dB | 0.55 dB | met, extracted cores |
+| Quadrature error at the IF, worst band (iq_phase_error) | iq_gain | within 2 deg | -0.31 deg | 0.25 deg | 0.39 deg | met, extracted cores |
+| Gain imbalance, Q over I, worst band (iq_gain_imbalance) | iq_gain | within 0.2 dB | 0.017 dB | -0.026 dB | -0.019 dB | met, extracted cores |
+| Image rejection of I - jQ, worst band (image_rejection) | iq_gain | at least 30 dB | 51.1 dB | 51.4 dB | 48.9 dB | met, extracted cores |
+| Least LO peak per side at a quad gate (lo_drive) | lo_drive | at least 0.36 V | 0.404 V | 0.370 V | 0.389 V | met, extracted cores |
+| Greatest LO peak per side at a quad gate (lo_drive_high) | lo_drive | at most 0.44 V | 0.432 V | 0.413 V | 0.414 V | met, extracted cores |
+| Worst S11 of the shared port (iq_s11) | iq_s11 | at most -6 dB | -11.3 dB | -11.8 dB | -10.7 dB | met, extracted cores |
+| Offset of both paths after both searches, 14.5 and -14.5 codes untrimmed (iq_offset_cal) | iq_system | within 8 mV | -0.59 mV | -0.70 mV | -0.46 mV | met, extracted cores |
+| Later done after en (iq_cal_time) | iq_system | at most 100 ns | 81.4 ns | 81.4 ns | 81.4 ns | met, extracted cores |
+| Supply power of the pair (iq_power, tt only) | iq_gain | at most 36 mW | 21.8 mW | | | met, extracted cores |
+| Supply power of lo_buffer (lo_buffer_power, tt only) | lo_drive | at most 8 mW | 6.31 mW | | | met, extracted cores |
+| DSB noise-figure estimate of the I path (iq_noise_figure, stretch) | iq_noise | at most 12 dB | 9.8 dB | 9.0 dB | 10.2 dB | met, extracted cores |
 
 The mismatch rows of the pair are judged in two ways. The whole pair runs on transistors on four fixed-seed samples of its own, and the 16-sample rows go through a phasor model (note on the I/Q model), which the iq_model bench fits on each sample from one short run of the pair: each path's RF transfer and output impedance from an .ac, and its conversion of an RF tone 264 MHz above the LO with the LO running. The two benches place the same kit devices in the same order, so a sample number is one die in both, and on the 16 dies of `make records-iq` the model lies within 0.20 deg and 0.04 dB of the transistors at every band (records/iq_samples.csv). The quadrature row uses 1.94 of its 2 deg, most of it the buffer's mismatch and its systematic error of -0.3 deg.
 
-| Row | Bench | Limit | Figure |
-|---|---|---|---|
-| Quadrature error on 4 samples of the pair (iq_phase_error_samples) | iq_gain | within 2 deg on every sample | -1.35 to 0.40 deg |
-| Gain imbalance on 4 samples (iq_gain_imbalance_samples) | iq_gain | within 0.2 dB on every sample | -0.044 to 0.092 dB |
-| Image rejection on 4 samples (image_rejection_samples) | iq_gain | at least 30 dB on every sample | 38.1 dB least |
-| Quadrature error, 3 sigma about the mean of 16 samples (iq_phase_error_mismatch) | iq_model | within 2 deg | -1.94 to 1.10 deg |
-| Gain imbalance, 3 sigma about the mean of 16 samples (iq_gain_imbalance_mismatch) | iq_model | within 0.2 dB | -0.138 to 0.119 dB |
-| Image rejection on every one of 16 samples (image_rejection_mismatch) | iq_model | at least 30 dB | 37.9 dB least |
+| Row | Bench | Limit | Figure | Status |
+|---|---|---|---|---|
+| Quadrature error on 4 samples of the pair (iq_phase_error_samples) | iq_gain | within 2 deg on every sample | -1.35 to 0.40 deg | met, extracted cores |
+| Gain imbalance on 4 samples (iq_gain_imbalance_samples) | iq_gain | within 0.2 dB on every sample | -0.044 to 0.092 dB | met, extracted cores |
+| Image rejection on 4 samples (image_rejection_samples) | iq_gain | at least 30 dB on every sample | 38.1 dB least | met, extracted cores |
+| Quadrature error, 3 sigma about the mean of 16 samples (iq_phase_error_mismatch) | iq_model | within 2 deg | -1.94 to 1.10 deg | met, model fitted on the extracted cores |
+| Gain imbalance, 3 sigma about the mean of 16 samples (iq_gain_imbalance_mismatch) | iq_model | within 0.2 dB | -0.138 to 0.119 dB | met, model fitted on the extracted cores |
+| Image rejection on every one of 16 samples (image_rejection_mismatch) | iq_model | at least 30 dB | 37.9 dB least | met, model fitted on the extracted cores |
 
 The times below are the CPU time of one run at tt on one thread, post script included (`signoff sim signoff/majorband_iq.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on commit ca4d7e6's circuits). The configuration runs iq_gain at the three corners and on four samples, iq_model on 16 samples, the others at the three corners, and its fault reruns lo_drive, about 43 minutes of CPU time in all.
 
