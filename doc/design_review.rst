@@ -683,3 +683,10 @@ with a run before it was mended.
      - Brought to the built benches.
      - the notes on two trim searches in one co-simulation and on the I/Q
        gain bench with an ideal quadrature
+   * - Q10
+     - Found after this review: the datasheet rated bbp, bbn for 400 Ohm
+       loads, which are inside the core, and signoff/pending lacked band
+       hopping.
+     - Minor
+     - The pin tables say no resistive load; iq_band_hopping is pending.
+     - datasheet pins, operating conditions

@@ -103,6 +103,8 @@ The datasheet curves below were drawn by `make plots PLOT_RUN=build/signoff/majo
 
 mixer_iq_top is the second mode of the IP: one RF port, two mixer paths and one LO buffer, for a zero-IF receiver that needs both quadratures. The ladder's last section resonates the gates of both paths' drivers, which share gate and source, and each path holds the drawn core with its own tail coils, lo_coupling, cm_loop, comparator and code drivers. One bias_mirror and one strobe chain serve both. lo_buffer takes the single differential LO of the specification at a high impedance (about 1.2 kOhm a side), splits it into I and Q in a two-stage RC polyphase, and restores the drive with a gain stage and a limiter per phase. Each limiter drives a tank of an 18 nH coil outside the core with a res_high_po across it, and its tail current is a low reference voltage across a matched res_high_po, so its swing does not follow the resistor corner. The Q LO lags the I LO by 90 degrees, so with RF above the LO the Q output leads the I output.
 
+Band hopping inside the guard interval is not built in this release.
+
 ```
                        +--> tail_coils, mixer_core (I) --> bbip/bbin --> comparator --> comp_i
  rfp/rfn --> rf_match_iq (one ladder, both drivers' gates)
@@ -116,7 +118,7 @@ mixer_iq_top is the second mode of the IP: one RF port, two mixer paths and one 
 |---|---|---|
 | rfp, rfn | in | RF input, 100 Ohm differential |
 | lop, lon | in | LO, 0.4 V peak per side from 50 Ohm, about 1.2 kOhm per side at the pin |
-| bbip, bbin, bbqp, bbqn | out | I and Q baseband outputs, common mode vdd - 0.40 V, 0.5 pF per side |
+| bbip, bbin, bbqp, bbqn | out | I and Q baseband outputs, common mode near vdd - 0.40 V, for 0.5 pF per side and no resistive load (the 400 Ohm loads are inside the core) |
 | iref | in | 50 uA reference current |
 | clk | in | 10 ns calibration clock, one strobe chain for both comparators |
 | comp_i, comp_q | out | comparator decisions, to each path's trim_sar |
@@ -191,7 +193,7 @@ Both commands install the Python packages of requirements.txt, build the co-simu
 |---|---|---|
 | rfp, rfn | in | RF input, 100 Ohm differential |
 | lop, lon | in | LO, 0.4 V peak per side from 50 Ohm |
-| bbp, bbn | out | baseband outputs, common mode vdd - 0.40 V, 0.5 pF per side |
+| bbp, bbn | out | baseband outputs, common mode near vdd - 0.40 V, for 0.5 pF per side and no resistive load (the 400 Ohm loads are inside the core) |
 | iref | in | 50 uA reference current, sunk by the IP into one diode near 0.8 V (at least 0.87 V of headroom below vdd) |
 | clk | in | 10 ns calibration clock |
 | comp | out | comparator decision, to trim_sar |

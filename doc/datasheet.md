@@ -8,7 +8,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell mixer for SKY130 that converts
 |---|---|---|
 | rfp, rfn | in | RF input, 100 Ohm differential, from a balun |
 | lop, lon | in | LO, 0.4 V peak per side from 50 Ohm |
-| bbp, bbn | out | baseband outputs, common mode near vdd - 0.40 V, rated for 0.5 pF per side, 400 Ohm loads |
+| bbp, bbn | out | baseband outputs, common mode near vdd - 0.40 V, for 0.5 pF per side and no resistive load (the 400 Ohm loads are inside the core) |
 | iref | in | 50 uA reference current, sunk into one diode near 0.8 V |
 | clk | in | 100 MHz calibration clock |
 | en | in | starts a calibration on its rising edge (trim_sar, asynchronous) |
@@ -26,6 +26,7 @@ majorband-mixer is a doubly-balanced Gilbert-cell mixer for SKY130 that converts
 | LO | 3.432, 3.960 or 4.488 GHz, 0.4 V peak per side |
 | RF input for the gain figures | -30 dBm, 132 MHz above the LO |
 | Coils | lumped outside the core, Q = 10 |
+| Baseband load | 0.5 pF per side, no resistive load |
 
 ## Start-up and calibration
 
