@@ -1,0 +1,21 @@
+# CI time-out on a slower machine
+
+## Failure
+
+.ci/run in a fresh clone of f912c30 (`git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true bash .ci/run`, eight cores) exited 2 after 66 minutes. The tests passed (122). The single mixer's configuration gave SIGNOFF PASS: its spec took 2856 s and its faults 698 s. mixer_core's gave SIGNOFF PASS too. The I/Q pair's gave SIGNOFF FAIL: 7 of 18 spec items passed, and each of the other 11 said that ngspice had not finished after 30 minutes (iq_gain at tt and on tt sample 1, iq_system at tt, iq_noise at tt). No item failed on a figure.
+
+## Cause
+
+That machine runs about three times slower per thread than the one that made the README's times. lo_drive at tt on one thread took 56 s and 40 s under /usr/bin/time, where the README gives 14 s, and the single mixer's spec took 2856 s, where the earlier fresh-clone runs took 932 s. scripts/signoff_all.sh runs the pair at niceness 19 beside the single mixer. That only fills idle cores while the single mixer's runs end within the sign-off's time-out. Here they kept all eight cores busy for about 50 minutes. The pair's ngspice runs got about 9% of a core each, and the time-out (10 minutes times the configuration's patience of 3) counts wall time.
+
+## What was run afterwards
+
+In the same clone, with the machine idle, `signoff run signoff/majorband_iq.toml` alone gave SIGNOFF PASS: 18 of 18 spec items in 1089 s and its fault caught in 40 s. So each configuration signs off on f912c30. Only running them side by side under the niceness scheme fails, on a machine of that speed.
+
+## Fix
+
+None was made in this release; the change of f912c30 was limited to documents. Two candidates remain, neither run yet:
+- Share the cores between the configurations by signoff's -j instead of by niceness, so that no run is starved.
+- Start the pair's configuration only once the single mixer's spec check has ended.
+
+Each needs its whole CI time measured on the CI machine, whose aim is 30 minutes on eight cores. On the slower machine no arrangement can meet 30 minutes, because the single mixer's spec check alone took 47 minutes there.
