@@ -34,4 +34,4 @@ A series-RLC input falls as 1/omega, 1.5 dB here from 3.432 to 4.488 GHz with th
 
 Bleed 2 and the DAC cannot run at a low gm/Id, because the output common mode sits 0.4 V below vdd and the upward swing of 0.15 V leaves them about 0.25 V. Their share is cut through the larger Gm instead.
 
-The figures in this note are on the schematic, from `signoff sim signoff/majorband.toml BENCH --corner CORNER --schematic --samples 0 -j 1` during the design. The extracted figures are in the README.
+The figures in this note are on the schematic, from `signoff sim signoff/majorband.toml BENCH --corner CORNER --schematic --samples 0 -j 1` during the design. The extracted figures are in the README and the sign-off report.

@@ -19,4 +19,4 @@ The quad is printed too but is left out of the least margin. Over an LO period e
 
 The core's devices are read through the sense copies of benches/core_sense.spice, which take the core's port voltages through VCVS, so the figures stay readable once the core is extracted. At tt they agree with direct probes of the core within 0.02 mV.
 
-The figures come from the trim bench of the sign-off run of the circuit before the low-noise input (`signoff run signoff/majorband.toml`), with the core extracted. The README gives the least margins of this release.
+The figures come from the trim bench of the sign-off run of the circuit before the low-noise input (`signoff run signoff/majorband.toml`), with the core extracted. The sign-off report gives the least margins of this release (section Project rows).
