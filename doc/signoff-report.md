@@ -80,9 +80,9 @@ The mismatch rows add 16 samples of the trim bench at tt, of the system bench at
 
 ## I/Q pair
 
-mixer_iq_top is the second mode of the IP: one RF port, two mixer paths and one LO buffer, for a zero-IF receiver that needs both quadratures. The ladder's last section resonates the gates of both paths' drivers, which share gate and source, and each path holds the drawn core with its own tail coils, lo_coupling, cm_loop, comparator and code drivers. One bias_mirror and one strobe chain serve both. lo_buffer takes the single differential LO of the specification at a high impedance (about 1.2 kOhm a side), splits it into I and Q in a two-stage RC polyphase, and restores the drive with a gain stage and a limiter per phase. Each limiter drives a tank of an 18 nH coil outside the core with a res_high_po across it, and its tail current is a low reference voltage across a matched res_high_po, so its swing does not follow the resistor corner. The Q LO lags the I LO by 90 degrees, so with RF above the LO the Q output leads the I output.
+The README describes the pair. Beyond it: both paths' drivers share gate and source, one bias_mirror and one strobe chain serve both paths, and each limiter's 18 nH tank carries a res_high_po across it, with the limiter's tail current set by a low reference voltage across a matched res_high_po, so that its swing does not follow the resistor corner.
 
-signoff/majorband_iq.toml is the pair's configuration, of kind models, with the single mixer's three corners written in it and rows of its own. It includes no locked file. The README's figures of the pair are from `signoff run signoff/majorband_iq.toml` in the fresh-clone run of .ci/run named at the top of this report, with both cores simulated as the extraction of the drawn mixer_core and every other block as its schematic. The verdict of that run is SIGNOFF PASS, with 18 of 18 spec items and its one fault caught.
+signoff/majorband_iq.toml is the pair's configuration, of kind models, with the single mixer's three corners written in it, rows of its own and no locked file. It runs iq_gain at the three corners and on four samples, iq_model on 16 samples, the others at the three corners, and its fault reruns lo_drive, about 43 minutes of CPU time in all.
 
 Two trim_sar instances run together on one clk, rst_n and en. In co-simulation the Q instance loads its own copy of the library (build/logic/trim_sar_cosim_q.so) and passes its own value to cm_irreversible(), because the vlnggen shim keeps one output table per loaded file (note on two trim searches in one co-simulation).
 
@@ -119,18 +119,13 @@ The output wiring grew with the wider bleed 2 and quad, although the three colum
 
 The models configuration simulates the same extraction in every bench, with its parallel fingers merged into m-instances by scripts/merge_fingers.py (`make extracted`), which keeps every capacitor. The extracted core is flat and its devices are renumbered, so the trim and stability benches read the driver, bleed 1, quad, bleed 2 and DAC LSB unit through copies in benches/core_sense.spice. Each copy is driven by VCVS from the core's port voltages, so it carries the device's current and Vdsat and loads nothing.
 
-`signoff run signoff/mixer_core.toml`, in the same fresh-clone run of .ci/run, gave:
+Besides the verdict, DRC, LVS, area and faults that the README gives, `signoff run signoff/mixer_core.toml` in the same run gave:
 
 | Figure | Value |
 |---|---|
-| Verdict | SIGNOFF PASS |
-| DRC errors, KLayout deck and Magic's full rules | 0 |
-| LVS | match |
 | LEF | 3 of 3 items |
-| Area (mixer_core.area_um2) | 9964 um2, 105.8 by 94.2 um |
 | Wiring capacitance, all nets (`make layout-caps`) | 1296 fF |
 | Trim half-span on the extracted core, tt, ss_cold, ff_hot | 53.4, 60.2, 45.7 mV |
-| Faults caught | 2 of 2, both by lvs |
 
 ## Model fit
 
