@@ -4,6 +4,8 @@
 
 .ci/run in a fresh clone of f912c30 (`git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true bash .ci/run`, eight cores) exited 2 after 66 minutes. The tests passed (122). The single mixer's configuration gave SIGNOFF PASS: its spec took 2856 s and its faults 698 s. mixer_core's gave SIGNOFF PASS too. The I/Q pair's gave SIGNOFF FAIL: 7 of 18 spec items passed, and each of the other 11 said that ngspice had not finished after 30 minutes (iq_gain at tt and on tt sample 1, iq_system at tt, iq_noise at tt). No item failed on a figure.
 
+The same command on 2672010, whose changes since f912c30 are documents only, failed the same way on the same machine. It exited 2 after 69 minutes, with the single mixer's spec at 2968 s and its faults at 764 s (SIGNOFF PASS), mixer_core at SIGNOFF PASS, and the same 11 items of the pair timed out.
+
 ## Cause
 
 That machine runs about three times slower per thread than the one that made the README's times. lo_drive at tt on one thread took 56 s and 40 s under /usr/bin/time, where the README gives 14 s, and the single mixer's spec took 2856 s, where the earlier fresh-clone runs took 932 s. scripts/signoff_all.sh runs the pair at niceness 19 beside the single mixer. That only fills idle cores while the single mixer's runs end within the sign-off's time-out. Here they kept all eight cores busy for about 50 minutes. The pair's ngspice runs got about 9% of a core each, and the time-out (10 minutes times the configuration's patience of 3) counts wall time.
