@@ -11,18 +11,17 @@ for config in signoff/*.toml; do
   configs+=("$config")
 done
 
-# Run the configurations side by side, with the I/Q pair at the lowest
-# priority. Run at equal priority the two oversubscribed the cores and the
-# whole took 32.5 minutes, while the pair at low priority only fills the cores
-# that the single mixer's long system runs and faults leave idle.
+# Run the configurations one after another, each with every core. Side by
+# side, with the I/Q pair at the lowest priority, the pair's runs were starved
+# on a machine about three times slower per thread than the one that made the
+# README's earlier times, and hit the sign-off's wall-clock time-out (note on
+# the CI time-out on a slower machine).
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
-  priority=0
-  case "$name" in majorband_iq) priority=19 ;; esac
-  echo "== signoff run $config started $(date -u +%H:%M:%S) at niceness $priority, log build/signoff_$name.log"
-  ( nice -n "$priority" signoff run "$config" > "build/signoff_$name.log" 2>&1; echo $? > "build/signoff_$name.status" ) &
+  echo "== signoff run $config started $(date -u +%H:%M:%S), log build/signoff_$name.log"
+  signoff run "$config" > "build/signoff_$name.log" 2>&1
+  echo $? > "build/signoff_$name.status"
 done
-wait
 
 status=0
 for config in "${configs[@]}"; do

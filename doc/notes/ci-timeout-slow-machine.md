@@ -16,8 +16,4 @@ In the same clone, with the machine idle, `signoff run signoff/majorband_iq.toml
 
 ## Fix
 
-None was made in this release; the change of f912c30 was limited to documents. Two candidates remain, neither run yet:
-- Share the cores between the configurations by signoff's -j instead of by niceness, so that no run is starved.
-- Start the pair's configuration only once the single mixer's spec check has ended.
-
-Each needs its whole CI time measured on the CI machine, whose aim is 30 minutes on eight cores. On the slower machine no arrangement can meet 30 minutes, because the single mixer's spec check alone took 47 minutes there.
+scripts/signoff_all.sh now runs the configurations one after another, each with every core, so that no ngspice run of one configuration waits behind another's. The single mixer's, the pair's and mixer_core's runs alone took 3732 s, 1129 s and 210 s on the slower machine (spec and faults of the runs above), so the whole is about 5100 s there, inside CI's two hours, but not inside the architecture's aim of 30 minutes, which the single mixer's spec check alone exceeds on that machine. The other candidate, sharing the cores between the configurations by signoff's -j, was not tried: it would save at most the idle cores of each configuration's last runs and leaves each configuration's run time a guess.
