@@ -19,3 +19,5 @@ In the same clone, with the machine idle, `signoff run signoff/majorband_iq.toml
 scripts/signoff_all.sh now runs the configurations one after another, each with every core, so that no ngspice run of one configuration waits behind another's. The single mixer's, the pair's and mixer_core's runs alone took 3732 s, 1129 s and 210 s on the slower machine (spec and faults of the runs above), so the whole is about 5100 s there, inside CI's two hours, but not inside the architecture's aim of 30 minutes, which the single mixer's spec check alone exceeds on that machine. The other candidate, sharing the cores between the configurations by signoff's -j, was not tried: it would save at most the idle cores of each configuration's last runs and leaves each configuration's run time a guess.
 
 Run on the fix: .ci/run in a fresh clone of 366cc9f on the slower machine (`git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) CI=true bash .ci/run`, eight cores) exited 0 in 4742 s. The tests and builds took about 6 minutes, the single mixer's configuration 3455 s (spec 47 of 47 in 2789 s, faults 6 of 6 in 666 s), the pair's 1160 s (spec 18 of 18 in 1115 s, fault caught in 43 s) and mixer_core's 93 s, each SIGNOFF PASS.
+
+Open: the scheme does not fit a machine of two cores. Not run there; scaled from the eight-core run, the same work would take about four times as long, past CI's two hours. Fitting it would need the configurations' CPU time cut, which this release does not do.
