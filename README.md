@@ -27,7 +27,7 @@ Run the tests and the sign-off of every configuration in signoff/:
 make check
 ```
 
-Both commands install the Python packages of requirements.txt, build the co-simulation libraries of trim_sar, and draw and extract mixer_core first. `make check` runs the three configurations one after another, each with every core. The earlier scheme ran them side by side with the I/Q pair's at the lowest priority; run by .ci/run in a fresh clone with an empty HOME on eight cores, it took 26 minutes on ca4d7e6 and 27.4 minutes on 7356375, but on f912c30 and 2672010, on a machine about three times slower per thread, it failed after 66 and 69 minutes, because the pair's starved runs hit the sign-off's 30-minute time-out (note on the CI time-out on a slower machine). One after another, .ci/run in a fresh clone of 366cc9f on that slower machine exited 0 in 4742 s (79 minutes): 122 tests passed and each configuration gave SIGNOFF PASS.
+Both commands install the Python packages of requirements.txt, build the co-simulation libraries of trim_sar, and draw and extract mixer_core first. `make check` runs the three configurations one after another, each with every core. CI aims at 30 minutes on eight cores. .ci/run in a fresh clone with an empty HOME took 26 minutes on ca4d7e6 on the earlier machine, and 79 and 90 minutes on 366cc9f and b307973 on the present one, about three times slower per thread, where the single mixer's spec check alone takes 46 to 50 minutes (note on the CI time-out on a slower machine, and signoff/pending).
 
 ## Pins
 
@@ -47,11 +47,11 @@ trim_sar takes clk, rst_n (asynchronous, active low), en (asynchronous, through 
 
 ## Start-up and calibration
 
-After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 177 ns at every corner (startup bench) and within 168 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.0 to 1.9 ns after each falling clock edge, through kit delay buffers, so each trial code has at least 4.4 ns to settle at the DAC before its decision at every corner and crossing.
+After the supply reaches its level with the LO running, the bias and the output common-mode loop settle within 177 ns at every corner (startup bench) and within 168 ns at every crossing. You should raise en no earlier than 200 ns after the supply ramp. The comparator strobes 1.0 to 1.9 ns after each falling clock edge, so each trial code has at least 4.4 ns to settle at the DAC before its decision at every corner and crossing.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/majorband.toml` in the fresh-clone run of .ci/run on commit ca4d7e6 (December 25, 2026), which the run on 7356375 repeated with the same values. mixer_core is simulated as the extraction of its drawn layout and every other block as its schematic; the model rows come from the Verilog-A model fitted in the same run from the extracted core. The verdict is SIGNOFF PASS. The datasheet gives each corner, and the sign-off report the project's own rows, the input budgets, the trim logic and the corner crossings.
+Every figure below is from `signoff run signoff/majorband.toml` in the fresh-clone run of .ci/run on ca4d7e6, with mixer_core extracted from its layout, every other block as its schematic, and the model fitted in the same run. The verdict is SIGNOFF PASS. The datasheet gives each corner; the sign-off report gives the project's own rows, budgets and crossings.
 
 | Row | Limit | Worst of tt, ss_cold, ff_hot | Source |
 |---|---|---|---|
@@ -73,7 +73,7 @@ Every figure below is from one `signoff run signoff/majorband.toml` in the fresh
 
 Over 16 fixed-seed mismatch samples of each row's own bench, the offset after calibration stays within -1.95 to 2.41 mV at tt and -1.83 to 2.39 mV at ss_cold and ff_hot, the trim reserve is 39.6 mV or more at tt (all extracted core), and the comparator offset sigma is at most 0.55 mV (schematic blocks).
 
-Every open item is listed with its reason in signoff/pending, which CI prints: six budgets of the single mixer, the pair's LO drive at the corner crossings, and the pair's band hopping, loop stability bench and trim coverage bench, which are not built.
+Every open item is listed with its reason in signoff/pending, which CI prints.
 
 `make plots PLOT_RUN=build/signoff/majorband/spec` drew the curves below from that run.
 
@@ -83,7 +83,7 @@ Every open item is listed with its reason in signoff/pending, which CI prints: s
 
 ## I/Q pair
 
-mixer_iq_top holds two paths, each with the drawn core, its own tail coils, lo_coupling, cm_loop, comparator and code drivers, behind one RF ladder that resonates both drivers' gates. lo_buffer takes the single differential LO at about 1.2 kOhm a side, splits it into I and Q in a two-stage RC polyphase, and restores the drive with a gain stage and a limiter per phase, each into an 18 nH coil outside the core. The Q LO lags the I LO by 90 degrees, so with RF above the LO the Q output leads the I output.
+mixer_iq_top holds two paths, each with the drawn core, tail coils, lo_coupling, cm_loop, comparator and code drivers, behind one RF ladder. lo_buffer splits the LO into I and Q in a two-stage RC polyphase and restores the drive with a gain stage and a limiter per phase, each into an 18 nH coil outside the core. The Q LO lags the I LO by 90 degrees, so with RF above the LO the Q output leads the I output.
 
 Band hopping inside the guard interval is not built in this release.
 
@@ -125,7 +125,7 @@ Every figure below is from `signoff run signoff/majorband_iq.toml` in the same f
 | Supply power of lo_buffer | at most 8 mW | 6.31 mW at tt | extracted cores |
 | DSB noise-figure estimate of the I path (stretch) | at most 12 dB | 10.2 dB | extracted cores |
 
-Over mismatch at tt, four transistor samples of the pair give -1.35 to 0.40 deg of quadrature error, -0.044 to 0.092 dB of imbalance and at least 38.1 dB of image rejection (extracted cores). Through the phasor model fitted on 16 samples (note on the I/Q model), the 3 sigma quadrature error is -1.94 to 1.10 deg against 2 deg, the imbalance -0.138 to 0.119 dB and the image rejection at least 37.9 dB (model fitted on the extracted cores).
+Over mismatch at tt, four transistor samples give -1.35 to 0.40 deg of quadrature error, -0.044 to 0.092 dB of imbalance and at least 38.1 dB of image rejection (extracted cores). Through the phasor model fitted on 16 samples (note on the I/Q model), the 3 sigma quadrature error is -1.94 to 1.10 deg against 2 deg, the imbalance -0.138 to 0.119 dB and the image rejection at least 37.9 dB (model fitted on the extracted cores).
 
 The times below are the CPU time of one run at tt on one thread, post script included (`signoff sim signoff/majorband_iq.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on ca4d7e6's circuits). The configuration takes about 43 CPU minutes.
 
@@ -140,7 +140,7 @@ The times below are the CPU time of one run at tt on one thread, post script inc
 
 ## Benches
 
-Each bench is an ngspice deck under benches/ or a script under scripts/; the sign-off report lists what each prints and which samples each mismatch row draws. The times are the CPU time of one run at tt on one thread with the core extracted (`signoff sim signoff/majorband.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on 3e0f957's circuits), post script included.
+Each bench is an ngspice deck under benches/ or a script under scripts/; the sign-off report lists what each prints. The times are the CPU time of one run at tt on one thread with the core extracted (`signoff sim signoff/majorband.toml BENCH --corner tt --samples 0 -j 1` under /usr/bin/time, on 3e0f957's circuits), post script included.
 
 | Bench | What it runs | Time at tt |
 |---|---|---|
@@ -161,17 +161,13 @@ Each bench is an ngspice deck under benches/ or a script under scripts/; the sig
 
 ## Layout
 
-mixer_core (driver pair, both bleeding pairs, quad, trim DAC and loads) is drawn by layout/mixer_core.tcl in Magic; `make layout` builds its GDS and LEF under build/layout. The coils, the MIM capacitors and the other blocks are not drawn. In the same fresh-clone run, `signoff run signoff/mixer_core.toml` gave SIGNOFF PASS: no DRC errors in the kit's KLayout deck or Magic's full rules, an LVS match, 9964 um2 (105.8 by 94.2 um), and both planted faults caught by LVS. The sign-off report gives the rows, matching and wiring capacitance. `make layout-png` draws the picture below.
+mixer_core (driver pair, both bleeding pairs, quad, trim DAC and loads) is drawn by layout/mixer_core.tcl in Magic; `make layout` builds its GDS and LEF under build/layout. The coils, the MIM capacitors and the other blocks are not drawn. In the same fresh-clone run, `signoff run signoff/mixer_core.toml` gave SIGNOFF PASS: no DRC errors, an LVS match, 9964 um2 (105.8 by 94.2 um), and both planted faults caught. `make layout-png` draws the picture below.
 
 ![Drawn mixer_core](doc/img/mixer_core_layout.png)
 
 ## Model
 
 model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compiles (`make model`): a cubic RF transconductance, a tanh switch on the LO, one output pole and a per-bit offset. The model bench fits it at each corner from block simulations of the extracted core; the sign-off report gives its equations, decks and planted faults.
-
-## Records
-
-`make records` runs, outside CI, the sweeps too long for it, and `make records-iq` the I/Q pair's 16 samples on transistors beside its model. They are committed in records/ with the generator scripts/records.py, and records/README.md names the runs.
 
 ## Layout of the repository
 
@@ -184,7 +180,7 @@ model/majorband_mixer.va is a continuous-time Verilog-A model that OpenVAF compi
 | majorband | raw reader and measurement code for the post scripts |
 | signoff | sign-off configuration, locked limits and the pending list |
 | model | Verilog-A model of the mixer |
-| records | long records and their configuration (`make records`) |
+| records | sweeps too long for CI and the pair's 16 transistor samples (`make records`, `make records-iq`, generator scripts/records.py) |
 | flow | OpenROAD flow configuration for trim_sar |
 | scripts | bench scripts, plots, crossings, finger merge, layout picture |
 | tests | measurement tests, logic benches, planted faults |
